@@ -1,0 +1,34 @@
+* rclamp -- RC-triggered power-rail clamp, transistor view (also the LVS schematic).
+* Template: usrail replaces each parameter name written between at-signs with its value
+* from cells/rclamp/cell.tcl,
+* so the discharge width is set in one place for netlist and layout alike.
+*
+* Standby: VX sits at VDD, A low, B high, VG low. A fast VDD edge leaves VX behind,
+* VG rises and the discharge device shunts the rail until R*C recharges VX.
+* Turn-on path (XP1, XN2, XP3) is strong. The turn-off path is slow on purpose so the
+* clamp stays on past the RC time (on-time row): weak XP2 charges XCB, weak XN3
+* discharges the big gate. XCB goes from B to VDD, not to VSS: during a slow power-up
+* it drags B up with the rail, so the weak XP2 cannot leave B behind and let XP3 lift
+* VG (without it, 20 fF of wiring on B made a 1 us ramp draw 5-9 mA at 85 C).
+* A 1 us ramp pulls VX at most tau*dV/dt = 0.24 V below VDD, short of inv1's trip.
+* PFETs are L >= 0.25: L = 0.15 pfet_01v8 leaks about 6 nA/um at ff 85 C.
+
+.subckt rclamp VDD VSS
+* RC detector: R = 100 kOhm in res_xhigh_po_0p35 (2 kOhm/sq, heads included), C = 2 x 1.0 pF MIM
+XR   VDD VX VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.6
+XC1  VX  VSS    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC2  VX  VSS    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* inv1: VX -> A
+XP1  A   VX VDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.25
+XN1  A   VX VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15
+* inv2: A -> B, slow rising edge (turn-off delay) into XCB
+XP2  B   A  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4
+XN2  B   A  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15
+* 53 fF, top plate on B so the bottom plate's substrate capacitance sits on the rail
+XCB  B   VDD    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* inv3: B -> VG, strong pull-up for fast turn-on, weak pull-down holds VG low in standby
+XP3  VG  B  VDD VDD sky130_fd_pr__pfet_01v8 w=20   l=0.25 nf=4
+XN3  VG  B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+* discharge device, total width @discharge_w@ um in @discharge_nf@ fingers
+XMD  VDD VG VSS VSS sky130_fd_pr__nfet_01v8 w=@discharge_w@ l=@discharge_l@ nf=@discharge_nf@
+.ends rclamp

@@ -1,0 +1,53 @@
+# usrail entry point: sources the job files and dispatches the sub-commands.
+package require Tcl 8.6
+
+namespace eval usrail {
+    variable root $::usrail_root
+    variable libdir [file join $root lib usrail]
+}
+
+foreach part {util kit spec cell jobs ngspice magic netgen guardring report flow} {
+    source [file join $usrail::libdir $part.tcl]
+}
+
+namespace eval usrail {
+    variable usage {usage: usrail COMMAND CELL [options]
+  sim CELL [--view schematic|extracted] [--corners c1,c2] [--jobs N]
+  layout CELL [--fault NAME]  build the layout (Magic Tcl), GDS and area
+  drc CELL             Magic full-deck DRC on the flattened cell
+  lvs CELL             Magic extraction + netgen, sizes compared
+  guardring CELL       guard-ring rule check on the GDS
+  pex CELL             RC extraction into an extracted netlist
+  faults CELL          build each planted fault and prove its check catches it
+  check [CELL]         specification table, then the UNMET list
+  signoff CELL [--jobs N]   all of the above in order, ending with check
+  options: --jobs N (parallel runs, default: core count)
+  runs go to build/CELL/..., or to $USRAIL_BUILD/CELL/... when that is set}
+}
+
+proc usrail::main {argv} {
+    if {[llength $argv] == 0 || [lindex $argv 0] in {-h --help help}} {
+        puts $usrail::usage
+        return [expr {[llength $argv] == 0 ? 2 : 0}]
+    }
+    set argv [lassign $argv command]
+    if {[catch {flow::dispatch $command $argv} result options]} {
+        return [report_error $result $options]
+    }
+    return $result
+}
+
+# Known failures (errorcode USRAIL ...) print their one-line reason; anything else is a
+# bug of the tool and says so, without a traceback unless USRAIL_DEBUG is set.
+proc usrail::report_error {message options} {
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] eq "USRAIL"} {
+        puts stderr $message
+        return 1
+    }
+    puts stderr "usrail: internal error: $message"
+    if {[info exists ::env(USRAIL_DEBUG)]} {
+        puts stderr [dict get $options -errorinfo]
+    }
+    return 3
+}

@@ -1,0 +1,217 @@
+# `usrail check`: every spec row against the figures the runs left in build/, as a table
+# per cell (corners by column, one line per view), then the one UNMET list.
+
+package require fileutil
+
+namespace eval usrail::report {}
+
+# All figures of a cell's sign-off runs (planted-fault runs keep theirs apart).
+proc usrail::report::collect {cell} {
+    set base [usrail::build_dir $cell]
+    if {![file isdirectory $base]} { return {} }
+    set figures {}
+    foreach f [lsort [fileutil::findByPattern $base result.tcl]] {
+        if {[string match */faults/*/* $f]} { continue }
+        lappend figures {*}[usrail::read_figures $f]
+    }
+    return $figures
+}
+
+proc usrail::report::where {figs key value} {
+    return [lmap f $figs {expr {[dict get $f $key] eq $value ? $f : [continue]}}]
+}
+
+proc usrail::report::within {limit value} {
+    lassign $limit op bound
+    switch -- $op {
+        <= { return [expr {$value <= $bound}] }
+        >= { return [expr {$value >= $bound}] }
+        == { return [expr {$value == $bound}] }
+    }
+}
+
+# The worst figure against a limit: largest for <=, smallest for >=, any miss for ==.
+proc usrail::report::worst {limit figs} {
+    set op [lindex $limit 0]
+    set pick {}
+    foreach f $figs {
+        set v [dict get $f value]
+        if {$pick eq ""} { set pick $f; continue }
+        set pv [dict get $pick value]
+        if {($op eq "<=" && $v > $pv) || ($op eq ">=" && $v < $pv) ||
+            ($op eq "==" && ![within $limit $v])} { set pick $f }
+    }
+    return $pick
+}
+
+proc usrail::report::margin {limit value} {
+    lassign $limit op bound
+    if {$op eq "==" || $bound == 0} { return "-" }
+    set m [expr {$op eq "<=" ? ($bound - $value) / abs(double($bound)) : ($value - $bound) / abs(double($bound))}]
+    return [format %+.1f%% [expr {100.0 * $m}]]
+}
+
+# Figures are stored in SI units; limits are written in the row's unit.
+proc usrail::report::in_unit {row value} {
+    return [expr {$value / [usrail::spec::unit_scale [dict get $row unit]]}]
+}
+
+proc usrail::report::show {value unit} {
+    if {$value eq ""} { return "-" }
+    return [format %.4g [expr {$value / [usrail::spec::unit_scale $unit]}]]
+}
+
+proc usrail::report::show_limit {limit unit} {
+    if {$limit eq "none"} { return "none" }
+    return "[lindex $limit 0][lindex $limit 1] $unit"
+}
+
+# Status of one row (or one view of it) from its figures and the runs it expects.
+# Returns {status S worst FIG missing {...}}.
+proc usrail::report::judge {row figs expected} {
+    set missing {}
+    foreach corner $expected {
+        if {![llength [where $figs corner $corner]]} { lappend missing $corner }
+    }
+    set stretch [expr {[dict get $row kind] eq "stretch"}]
+    if {![llength $figs]} {
+        set status [expr {$stretch ? "not-measured" : "UNMET"}]
+        return [dict create status $status worst {} missing $missing why "not measured yet"]
+    }
+    set limit [dict get $row limit]
+    if {$limit eq "none"} {
+        return [dict create status measured worst [lindex $figs 0] missing $missing why ""]
+    }
+    set w [worst $limit $figs]
+    set ok [within $limit [in_unit $row [dict get $w value]]]
+    set why [expr {$ok ? "" : "worst [show [dict get $w value] [dict get $row unit]] [dict get $row unit] at [dict get $w corner]/[dict get $w view] misses [show_limit $limit [dict get $row unit]]"}]
+    if {[llength $missing]} {
+        set ok 0
+        set why "no figure at [join $missing {, }]"
+    }
+    set status [expr {$ok ? "PASS" : "FAIL"}]
+    if {$stretch} { set status [string tolower $status] }
+    return [dict create status $status worst $w missing $missing why $why]
+}
+
+# pex_meets is judged from the extracted-view lines of the other rows: 1 when every one
+# passes, 0 when any misses or lacks a figure, no figure while none was measured.
+proc usrail::report::pex_figure {judged} {
+    set lines [dict filter $judged key {* extracted}]
+    set measured [dict filter $lines script {key j} {expr {[dict get $j status] ne "UNMET"}}]
+    if {![dict size $measured]} { return {} }
+    set passed [dict filter $lines script {key j} {expr {[dict get $j status] eq "PASS"}}]
+    set ok [expr {[dict size $passed] == [dict size $lines]}]
+    return [list [usrail::figure pex_meets $ok view extracted]]
+}
+
+proc usrail::report::judge_cell {spec cell figures} {
+    set judged {}
+    set rows [usrail::spec::rows_of_cell $spec $cell]
+    dict for {id row} $rows {
+        if {$id eq "pex_meets"} { continue }
+        set mine [where $figures row $id]
+        if {![usrail::spec::is_sim_row $row]} {
+            dict set judged [list $id -] [judge $row $mine {}]
+            continue
+        }
+        foreach view [dict get $row views] {
+            dict set judged [list $id $view] [judge $row [where $mine view $view] [dict get $row corners]]
+        }
+    }
+    if {[dict exists $rows pex_meets]} {
+        set j [judge [dict get $rows pex_meets] [pex_figure $judged] {}]
+        if {[dict get $j status] eq "FAIL"} {
+            set misses [dict keys [dict filter $judged script {key v} {
+                expr {[lindex $key 1] eq "extracted" && [dict get $v status] ne "PASS"}
+            }]]
+            dict set j why "extracted view misses [join [lmap k $misses {lindex $k 0}] {, }]"
+        }
+        dict set judged {pex_meets -} $j
+    }
+    return $judged
+}
+
+proc usrail::report::row_line {row id view j corners} {
+    set unit [dict get $row unit]
+    set cells [list $id [expr {$view eq "-" ? "" : $view}] \
+        [show_limit [dict get $row limit] $unit] [show_limit [dict get $row brief] $unit]]
+    foreach c $corners {
+        set f [lindex [where [where [dict get $j figs] view $view] corner $c] 0]
+        lappend cells [expr {$f eq "" ? "-" : "[show [dict get $f value] $unit][marker $f]"}]
+    }
+    set w [dict get $j worst]
+    if {$w eq ""} {
+        lappend cells - -
+    } else {
+        set at [expr {[dict get $w corner] eq "-" ? "" : " @[dict get $w corner]"}]
+        lappend cells "[show [dict get $w value] $unit][marker $w]$at"
+        lappend cells [expr {[dict get $row limit] eq "none" ? "-" : [margin [dict get $row limit] [in_unit $row [dict get $w value]]]}]
+    }
+    lappend cells [dict get $j status]
+    return $cells
+}
+
+# A figure with a note (a run stopped by its runaway guard) is a lower bound: marked '*'.
+proc usrail::report::marker {fig} {
+    return [expr {[dict get $fig note] ne "" ? "*" : ""}]
+}
+
+proc usrail::report::print_table {lines} {
+    set widths {}
+    foreach line $lines {
+        set i 0
+        foreach c $line {
+            set w [string length $c]
+            if {[llength $widths] <= $i} { lappend widths $w } elseif {$w > [lindex $widths $i]} { lset widths $i $w }
+            incr i
+        }
+    }
+    foreach line $lines {
+        set out ""
+        foreach c $line w $widths { append out [format "%-*s  " $w $c] }
+        usrail::say [string trimright $out]
+    }
+}
+
+proc usrail::report::cell_table {spec cell judged figures} {
+    set corners [dict keys [dict get $spec corners]]
+    set lines [list [list row view limit brief {*}$corners worst margin status]]
+    dict for {key j} $judged {
+        lassign $key id view
+        dict set j figs [where $figures row $id]
+        if {$id eq "pex_meets"} { dict set j figs [pex_figure $judged] }
+        lappend lines [row_line [dict get $spec rows $id] $id $view $j $corners]
+    }
+    usrail::say "== $cell"
+    print_table $lines
+    if {[llength [lmap f $figures {expr {[dict get $f note] ne "" ? 1 : [continue]}}]]} {
+        usrail::say "* lower bound: the run was stopped by its runaway guard"
+    }
+}
+
+# Prints the tables and the UNMET list; returns the exit code of `usrail check`.
+proc usrail::report::check {spec cells} {
+    set unmet {}
+    foreach cell $cells {
+        set figures [collect $cell]
+        set judged [judge_cell $spec $cell $figures]
+        cell_table $spec $cell $judged $figures
+        usrail::say ""
+        dict for {key j} $judged {
+            lassign $key id view
+            set row [dict get $spec rows $id]
+            if {[dict get $row kind] ne "binding" || [dict get $j status] eq "PASS"} { continue }
+            set label [expr {$view eq "-" ? $id : "$id ($view)"}]
+            lappend unmet [list $label $cell [dict get $j status] [dict get $j why]]
+        }
+    }
+    usrail::say "UNMET ([llength $unmet]):"
+    foreach u $unmet {
+        lassign $u label cell status why
+        usrail::say "  $label  \[$cell\]  $status: $why"
+    }
+    set released [dict get $spec released]
+    usrail::say "release: [expr {$released ? {released: any binding miss fails} : {not released: misses are listed, not failed}}]"
+    return [expr {$released && [llength $unmet] ? 1 : 0}]
+}

@@ -43,8 +43,8 @@ netlist keeps the names the benches probe.
 
 ## Status of the small form
 The peak rail voltage misses: at W = 100 um the clamp cannot sink 1 A, the rail passes the
-4.5 V guard (4.5-4.8 V, a lower bound). The schematic sweep put W = 1000 um at 2.9-3.05 V,
-so the next issue scales `discharge_w`.
+4.5 V guard (4.5-4.8 V, a lower bound). The same schematic at W = 1000 um peaks at 2.78-3.20 V
+over the four corners (ss 85 C worst), so the next issue scales `discharge_w`.
 
 ## What the models do not show (state in the datasheet)
 - nfet/pfet_01v8 have igcmod = igbmod = 0 and agidl = 0: no gate tunnelling and no GIDL.
@@ -54,3 +54,11 @@ so the next issue scales `discharge_w`.
   on-time shorter) and ~16 % higher at -40 C. The ss 85 C on-time margin (+48 %) covers it.
 - Above about 3.8 V the 1.8 V devices' impact ionisation runs away in the models; the ESD
   bench stops at 4.5 V, so any figure there is a lower bound, marked `*`.
+
+## Planted faults (`cell.tcl`, built by the same layout script with a switch)
+| fault | what the script draws | caught by |
+|---|---|---|
+| spacing | a VSS metal1 stub 0.1 um from the ring's metal1 | DRC (met1.2, met1.3a) |
+| width | one discharge finger fewer (layout only) | LVS property error, topology matching |
+| guardring | no guard ring around the discharge device | ring check (DRC's latch-up rule too) |
+| ringgap | the ring opened by a 1 um gap, substrate still tapped | ring check only |

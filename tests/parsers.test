@@ -42,6 +42,32 @@ test ngspice-measures-1 {every rclamp row takes a measurement its bench makes} -
     set bad
 } -result {}
 
+# The capopen fault's on-time run (real output, node table cut): every operating-point
+# method fails on the floating MIM plate, ngspice's transient operating point then
+# succeeds and the analysis gives its figure.
+test ngspice-gmin-1 {stepping warnings the run recovered from are not problems; the figure stands} -body {
+    set r [usrail::ngspice::parse [case_text ngspice gmin_recovered.out] t_on]
+    list [dict get $r problems] [dict get $r figures] [dict get $r note]
+} -result {{} {t_on 0.00000e+00} {operating point found by ngspice's transient operating point after 3 stepping warning(s)}}
+
+# The same run with the transient operating point deselected (optran step 0): the
+# analysis fails, and says so.
+test ngspice-gmin-2 {a failed operating point is a problem, and its figure is missing} -body {
+    set r [usrail::ngspice::parse [case_text ngspice op_failed.out] t_on]
+    set p [dict get $r problems]
+    list [expr {"Error: The operating point could not be simulated successfully." in $p}] \
+         [expr {"tran simulation(s) aborted" in $p}] [expr {"figure t_on missing" in $p}] \
+         [lsearch -all -inline -regexp $p {stepping failed}] [dict get $r note]
+} -result {1 1 1 {} {}}
+
+test ngspice-gmin-3 {each stepping warning is recovered, never a problem by itself} -body {
+    lmap line {{Warning: Dynamic gmin stepping failed} {Warning: True gmin stepping failed}
+        {Warning: source stepping failed} {Warning: gmin step failed} {Warning: Last gmin step failed}
+        {Warning: spice3 gmin stepping failed} {tran simulation(s) aborted} { meas tran t_on integ x failed!}} {
+        list [usrail::ngspice::is_recovered $line] [usrail::ngspice::is_problem $line]
+    }
+} -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {0 1} {0 1}}
+
 test ngspice-render-1 {a bench template is fed the spec's conditions, a row's override wins} -body {
     set spec [usrail::spec::load]
     set c [usrail::spec::row_conditions $spec [dict get $spec rows rail_peak_v_10pf]]
@@ -76,10 +102,10 @@ test ngspice-mc-4 {asking for more runs than the output holds fails too} -body {
     dict get [usrail::ngspice::parse_mc [case_text ngspice mc_leakage_40runs.out] i_supply 41] problems
 } -result {{40 of 41 Monte Carlo runs came out}}
 
-test magic-drc-1 {DRC count and reasons} -body {
+test magic-drc-1 {DRC count, reasons and error boxes in um} -body {
     set d [usrail::magic::parse_drc [case_text magic drc_errors.out]]
-    list [dict get $d count] [expr {[llength [dict get $d why]] > 0}]
-} -result {4 1}
+    list [dict get $d count] [llength [dict get $d why]] [llength [dict get $d boxes]] [lindex [dict get $d boxes] 6]
+} -result {5 6 17 {11.415 5 11.455 5.14 {Metal1 spacing < 0.14 (met1.2)}}}
 
 test magic-drc-2 {a clean DRC} -body {
     dict get [usrail::magic::parse_drc [case_text magic drc_clean.out]] count
@@ -88,6 +114,15 @@ test magic-drc-2 {a clean DRC} -body {
 test magic-drc-3 {a DRC output without its count is an error} -body {
     list [catch {usrail::magic::parse_drc [case_text magic drc_nocount.out]} msg] $msg
 } -result {1 {usrail: DRC count missing from Magic output}}
+
+test magic-drc-4 {a DRC run in another style than drc(full) is refused} -body {
+    list [catch {usrail::magic::parse_drc [case_text magic drc_wrongstyle.out]} msg] $msg
+} -result {1 {usrail: DRC ran in style drc(fast), not drc(full) (Magic keeps the old style when asked for an unknown one)}}
+
+test magic-drc-5 {a DRC output that does not say its style is refused} -body {
+    set text [string map {USRAIL_DRC_STYLE USRAIL_OTHER} [case_text magic drc_clean.out]]
+    list [catch {usrail::magic::parse_drc $text} msg] $msg
+} -result {1 {usrail: DRC style not reported by Magic}}
 
 foreach {name match topology props} {
     match       1 1 0

@@ -30,11 +30,26 @@ test signoff-guardring {the guard-ring check passes} -body {
     signoff_has {^guard-ring check of rclamp: GUARDRING PASS}
 } -result 1
 
-test signoff-faults {every planted fault is caught by its own check} -body {
-    list [signoff_has {^fault spacing -> drc: caught}] [signoff_has {^fault width -> lvs: caught}] \
-         [signoff_has {^fault guardring -> guardring: caught}] \
-         [signoff_has {^fault ringgap -> guardring: caught}] [signoff_has {^faults rclamp: 4 of 4 caught$}]
-} -result {1 1 1 1 1}
+# Each planted fault caught by the check the brief names, for its reason; the width
+# fault at the cell's own size (2000 um in 400 fingers, 40 dropped).
+test signoff-faults {every planted fault is caught by its own check, at the cell's size} -body {
+    set want {
+        spacing drc {DRC: Metal1 spacing < 0.14 \(met1.2\) at .*, the planted place}
+        width lvs {LVS property error on XMD: .*: w 1800(\.0)?/2000(\.0)?}
+        guardring guardring {GUARDRING FAIL .*gates_outside=400}
+        ringgap guardring {GUARDRING FAIL .*gates_outside=400}
+        ring_float guardring {GUARDRING FAIL .*ring net not VSS \(floating\)}
+        ring_far guardring {GUARDRING FAIL .*gates_outside=0 .*beyond LU distance}
+        ring_ntap guardring {GUARDRING FAIL .*gates_outside=400}
+        w10 rail_peak_v {rail_peak_v breaks <=3.6 V at 15 of 15 corners}
+        capopen on_time_ss {on_time_ss breaks >=300 ns at 3 of 3 corners, worst 0 ns}
+    }
+    set bad {}
+    foreach {fault check why} $want {
+        if {![signoff_has "^fault $fault -> $check: caught \\($why"]} { lappend bad $fault }
+    }
+    list $bad [signoff_has {^faults rclamp: 9 of 9 caught$}]
+} -result {{} 1}
 
 test signoff-figures {every rclamp row that has a bench got a figure at every corner and view} -body {
     set spec [usrail::spec::load]

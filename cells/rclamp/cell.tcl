@@ -2,8 +2,9 @@
 #   param NAME VALUE       substituted as @NAME@ in the netlist template and passed to the
 #                          layout script in ::layout_param; `usrail sweep` overrides it,
 #                          and values derived with `param NAME` follow the override
-#   fault NAME CATCHER     a fault switch of the layout script and the sign-off check that
-#                          must catch it (drc | lvs | guardring)
+#   fault NAME CATCHER ?EXPECT?
+#                          a fault switch of the layout script and what must catch it:
+#                          drc RULE | lvs DEVICE | guardring | a simulated spec row
 
 ports VDD VSS
 
@@ -17,11 +18,24 @@ param discharge_wf 5
 param discharge_l  0.18
 param discharge_nf [expr {int(round([param discharge_w] / double([param discharge_wf])))}]
 
-fault spacing   drc
-fault width     lvs
-fault guardring guardring
+# Planted faults, each built by the layout script's switch and caught only by its own
+# check, for the reason given (see lib/usrail/flow.tcl, "planted faults").
+fault spacing    drc met1.2
+# drops a tenth of the discharge fingers: past netgen's 1 % W tolerance at any size
+fault width      lvs XMD
+fault guardring  guardring
 # the ring opened by a 1 um gap: DRC and LVS cannot see it, only the ring check
-fault ringgap   guardring
+fault ringgap    guardring
+# every mcon of the ring removed: tap, licon and li1 kept, the ring tied to nothing
+fault ring_float guardring
+# the ring deleted, one tied p-tap ring drawn 2 um outside the cell instead
+fault ring_far   guardring
+# the ring's implant swapped to n: an n-tap, no substrate contact
+fault ring_ntap  guardring
+# the brief's faults: the discharge device at a tenth of its width, and the detector
+# capacitor left unconnected from VX, in the layout only
+fault w10        rail_peak_v
+fault capopen    on_time_ss
 
 # Wiring figures of the 1 A path, from the nominal RC extraction: the port to every
 # discharge drain (VDD) or source (VSS) tied together; VG gates the discharge device.

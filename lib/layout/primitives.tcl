@@ -12,7 +12,7 @@
 #   via_column KIND x y1 y2 SIDE   a one-cut-wide via column on a narrow strip
 #   via_stack FROM TO x1 y1 x2 y2  via arrays between any two metals over one region
 #   strap LAYERS x1 y1 x2 y2       a rectangle on several metals, via-stacked over its area
-#   ptap_ring xl yb xr yt MODE     contacted p-tap guard ring (closed, open, none)
+#   ptap_ring xl yb xr yt MODE ..  contacted p-tap guard ring (closed, open, none)
 #   area_port NAME INDEX LAYERS .. a port labelled on a whole rectangle on each metal
 #   net_label NAME LAYER x y       an internal net name
 #   make / probe / cellbox / place generated cells: create, measure, instance
@@ -243,6 +243,10 @@ proc ::layout::strap {layers x1 y1 x2 y2 {seg 2.5}} {
 # (the substrate stays tapped, so latch-up and LVS see no change, but there is no closed
 # ring, a fault only a ring check sees); none draws nothing.  Contact rows stop short of
 # the corners so the ring's li1 and metal1 corners stay plain.
+#   ptap_ring xl yb xr yt MODE ?GAP? ?-implant p|n? ?-mcon 1|0?
+# The options exist for planted faults that only a ring check should see: -implant n
+# draws the same ring as an n-tap (nsdm, Magic's nsubdiff), -mcon 0 leaves out every
+# mcon (tap, licon, li1 and metal1 kept), so the ring is tied to nothing by metal.
 # Half widths of the ring's layers: tap holds a licon with licon.7 on both sides; li1
 # and metal1 hold the contacts with li.5 / met1.5 margins.
 proc ::layout::ptap_ring_hw {} {
@@ -253,15 +257,27 @@ proc ::layout::ptap_ring_hw {} {
         m1 [expr {$hc + [rule mcon.m1.enc1] + [rule mcon.m1.enc]}]]
 }
 
-proc ::layout::ptap_ring {xl yb xr yt mode {gap 1.0}} {
+proc ::layout::ptap_ring {xl yb xr yt mode args} {
+    set gap 1.0
+    if {[llength $args] % 2} { set args [lassign $args gap] }
+    set opts [dict merge {-implant p -mcon 1} $args]
+    if {[dict size $opts] != 2} { error "layout: ptap_ring options -implant p|n, -mcon 1|0" }
     if {$mode eq "none"} { return }
     if {$mode ni {closed open}} { error "layout: ring mode '$mode' (closed, open, none)" }
+    # tap and its licon as Magic names them for the implant
+    switch [dict get $opts -implant] {
+        p { set tap psd; set tapc psc }
+        n { set tap nsd; set tapc nsc }
+        default { error "layout: ring implant '[dict get $opts -implant]' (p, n)" }
+    }
+    set conts [expr {[dict get $opts -mcon] ? [list $tapc mcon] : [list $tapc]}]
     set closed [expr {$mode eq "closed"}]
     set xm [expr {($xl + $xr) / 2.0}]
     set g [expr {$gap / 2.0}]
     set hc [expr {[rule licon.cut] / 2.0}]
     set widths [ptap_ring_hw]
     dict for {layer hw} $widths {
+        if {$layer eq "psd"} { set layer $tap }
         rect $layer [expr {$xl - $hw}] [expr {$yb - $hw}] [expr {$xr + $hw}] [expr {$yb + $hw}]
         rect $layer [expr {$xl - $hw}] [expr {$yb - $hw}] [expr {$xl + $hw}] [expr {$yt + $hw}]
         rect $layer [expr {$xr - $hw}] [expr {$yb - $hw}] [expr {$xr + $hw}] [expr {$yt + $hw}]
@@ -274,7 +290,7 @@ proc ::layout::ptap_ring {xl yb xr yt mode {gap 1.0}} {
     }
     # contacts keep a tap-width margin from each corner and gap end
     set c [rule tap.ring.width]
-    foreach t {psc mcon} {
+    foreach t $conts {
         rect $t [expr {$xl + $c}] [expr {$yb - $hc}] [expr {$xr - $c}] [expr {$yb + $hc}]
         rect $t [expr {$xl - $hc}] [expr {$yb + $c}] [expr {$xl + $hc}] [expr {$yt - $c}]
         rect $t [expr {$xr - $hc}] [expr {$yb + $c}] [expr {$xr + $hc}] [expr {$yt - $c}]

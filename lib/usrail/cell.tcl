@@ -14,7 +14,7 @@ proc usrail::cell::known {} {
     return [lsort $names]
 }
 
-# Returns {name CELL ports {..} params {NAME VALUE ..} faults {NAME CATCHER ..}
+# Returns {name CELL ports {..} params {NAME VALUE ..} faults {NAME {catcher C expect E} ..}
 #          wires {ROW {port P gate G} ..}}.
 # overrides {NAME VALUE ..} win over the cell file's values (a sweep point); a value the
 # file derives from another (`param discharge_nf [expr {[param discharge_w] / ...}]`)
@@ -28,7 +28,7 @@ proc usrail::cell::load {cell {overrides {}}} {
     set interp [interp create -safe]
     interp alias $interp ports {} usrail::cell::declare ports
     interp alias $interp param {} usrail::cell::param
-    interp alias $interp fault {} usrail::cell::declare faults
+    interp alias $interp fault {} usrail::cell::fault
     interp alias $interp wire {} usrail::cell::wire
     set file [file join [dir $cell] cell.tcl]
     try {
@@ -68,6 +68,18 @@ proc usrail::cell::param {name args} {
 proc usrail::cell::wire {row port gate} {
     variable parsed
     dict set parsed wires $row [dict create port $port gate $gate]
+}
+
+# `fault NAME CATCHER ?EXPECT?`: a fault switch of the layout script and what must catch
+# it: a sign-off check (drc: EXPECT is the rule id DRC must name at the planted place;
+# lvs: EXPECT is the schematic device that must carry the property error; guardring)
+# or a simulated spec row, which the extracted fault must fail on a measured figure.
+proc usrail::cell::fault {name catcher {expect ""}} {
+    variable parsed
+    if {$catcher in {drc lvs} && $expect eq ""} {
+        error "fault $name: a $catcher catcher needs what it must name (drc: rule id, lvs: device)"
+    }
+    dict set parsed faults $name [dict create catcher $catcher expect $expect]
 }
 
 proc usrail::cell::declare {key args} {

@@ -202,10 +202,7 @@ proc usrail::flow::layout_area {bbox} {
     return [expr {($x1 - $x0) * ($y1 - $y0) * 1e-6}]
 }
 
-# The three layout checks share one verdict form:
-#   {pass 0|1  figure VALUE  caught 0|1  line TEXT}
-# `caught` is whether the fault the check exists for was seen: any DRC error, an LVS
-# property error on a matching topology, a failed ring check.
+# The three layout checks share one verdict form: {pass 0|1  figure VALUE  line TEXT}.
 proc usrail::flow::layout_check {info check layout_dir dir} {
     set cell [dict get $info name]
     switch $check {
@@ -213,8 +210,7 @@ proc usrail::flow::layout_check {info check layout_dir dir} {
             set d [usrail::magic::drc $cell $layout_dir $dir]
             set n [dict get $d count]
             set eg [expr {$n ? ", e.g. [lindex [dict get $d why] 0]" : " (drc(full), flattened)"}]
-            return [dict create pass [expr {$n == 0}] figure $n caught [expr {$n > 0}] \
-                line "DRC of $cell: $n errors$eg"]
+            return [dict create pass [expr {$n == 0}] figure $n line "DRC of $cell: $n errors$eg"]
         }
         lvs {
             set netlist [usrail::magic::extract_lvs $cell $layout_dir $dir [dict get $info ports]]
@@ -222,14 +218,12 @@ proc usrail::flow::layout_check {info check layout_dir dir} {
             set m [dict get $v match]
             set line [expr {$m ? "LVS of $cell (GDS read back, ports [join [dict get $info ports] {, }]): circuits match uniquely, no property errors"
                 : "LVS of $cell does not match: [join [dict get $v reasons] {, }] (see [file join $dir report.out])"}]
-            return [dict create pass $m figure $m line $line \
-                caught [expr {[dict get $v topology] && [dict get $v property_errors]}]]
+            return [dict create pass $m figure $m line $line]
         }
         guardring {
             set v [usrail::guardring::check $cell [file join $layout_dir $cell.gds] $dir]
             set p [dict get $v pass]
-            return [dict create pass $p figure $p caught [expr {!$p}] \
-                line "guard-ring check of $cell: [dict get $v line]"]
+            return [dict create pass $p figure $p line "guard-ring check of $cell: [dict get $v line]"]
         }
     }
     usrail::fail "cell $cell: unknown layout check '$check' (drc, lvs, guardring)"
@@ -299,24 +293,8 @@ proc usrail::flow::cmd_wire {spec info opts} {
 
 # ---- planted faults ----------------------------------------------------------------------
 
-# Each fault is built by the same layout script with its switch set, in its own folder,
-# and must be caught by exactly the check the cell names for it.
 proc usrail::flow::cmd_faults {spec info opts} {
-    set cell [dict get $info name]
-    set base [usrail::fresh_dir [usrail::build_dir $cell faults]]
-    set caught 0
-    set missed {}
-    dict for {fault catcher} [dict get $info faults] {
-        set layout [usrail::fresh_dir [file join $base $fault layout]]
-        usrail::magic::build $info $layout $fault
-        set dir [usrail::fresh_dir [file join $base $fault $catcher]]
-        set v [layout_check $info $catcher $layout $dir]
-        set hit [dict get $v caught]
-        usrail::say "fault $fault -> $catcher: [expr {$hit ? {caught} : {NOT CAUGHT}}] ([dict get $v line])"
-        if {$hit} { incr caught } else { lappend missed $fault }
-    }
-    usrail::write_figures $base [list [usrail::figure faults_missed [llength $missed]]]
-    usrail::say "faults $cell: $caught of [dict size [dict get $info faults]] caught"
+    set missed [usrail::faults::run $spec $info $opts]
     if {[llength $missed]} { usrail::fail "planted faults not caught: [join $missed {, }]" }
     return 0
 }

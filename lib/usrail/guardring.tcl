@@ -7,10 +7,23 @@ proc usrail::guardring::python {} {
     return python3
 }
 
+# The latch-up distance comes from the layout's rule table (LU.2), the one place it is
+# written; the ring must be on the ground net.
+namespace eval usrail::guardring { variable ring_net VSS }
+
+proc usrail::guardring::lu_distance {} {
+    if {![namespace exists ::layout::rules]} {
+        source [file join $usrail::root lib layout sky130_rules.tcl]
+    }
+    return [::layout::rules::get lu.ptap.dist]
+}
+
 # Returns {pass 0|1 line TEXT}.
 proc usrail::guardring::check {cell gds dir} {
+    variable ring_net
     set script [file join $usrail::libdir guardring.py]
-    lassign [usrail::jobs::run_one "guardring $cell" $dir [list [python] $script $gds $cell]] code output
+    set cmd [list [python] $script $gds $cell --lu-dist [lu_distance] --net $ring_net]
+    lassign [usrail::jobs::run_one "guardring $cell" $dir $cmd] code output
     return [verdict $code $output]
 }
 

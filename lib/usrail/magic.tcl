@@ -65,10 +65,18 @@ load @C@
 select top cell
 units microns
 puts "USRAIL_BBOX [box values]"
+if {[info exists ::layout_fault_mark]} { puts "USRAIL_FAULT_MARK $::layout_fault_mark" }
 cellname delete (UNNAMED)
 writeall force
 gds write @C@.gds
 }]]
+}
+
+# Where the layout script planted its fault, {x0 y0 x1 y1} in um, or {} if it gave none.
+proc usrail::magic::fault_mark {cell dir} {
+    set mark {}
+    regexp -line {^USRAIL_FAULT_MARK (.*)$} [finish "layout $cell" $dir] -> mark
+    return [string trim $mark]
 }
 
 proc usrail::magic::build_result {cell dir} {
@@ -79,24 +87,43 @@ proc usrail::magic::build_result {cell dir} {
 }
 
 # Full-deck DRC on the flattened cell (hierarchical counts show errors inside generated
-# cells that the parent fixes). Returns {count N why {TEXT COUNT ...}}.
-proc usrail::magic::drc {cell layout_dir dir} {
-    set output [run "drc $cell" $dir [string map [list @L@ [list $layout_dir] @C@ $cell] {
+# cells that the parent fixes). Magic keeps its old style when asked for one it does not
+# know, and drc(fast) misses LU.2, so the style in force is read back and must be the
+# one asked for. Returns {count N why {TEXT COUNT ...} boxes {{X0 Y0 X1 Y1 TEXT} ...}}
+# with boxes in um.
+namespace eval usrail::magic { variable drc_style drc(full) }
+
+proc usrail::magic::drc {cell layout_dir dir {style ""}} {
+    variable drc_style
+    if {$style eq ""} { set style $drc_style }
+    set output [run "drc $cell" $dir [string map [list @L@ [list $layout_dir] @C@ $cell @S@ [list $style]] {
 addpath @L@
 load @C@
 flatten @C@_drcflat
 load @C@_drcflat
+units microns
 select top cell
-drc style drc(full)
+drc style @S@
+puts "USRAIL_DRC_STYLE [drc list style]"
 drc check
 drc catchup
 puts "USRAIL_DRC_COUNT [drc list count total]"
-foreach {why boxes} [drc listall why] { puts "USRAIL_DRC_WHY [llength $boxes] $why" }
+foreach {why boxes} [drc listall why] {
+    puts "USRAIL_DRC_WHY [llength $boxes] $why"
+    foreach b $boxes { puts "USRAIL_DRC_BOX $b $why" }
+}
 }]]
     return [parse_drc $output]
 }
 
 proc usrail::magic::parse_drc {output} {
+    variable drc_style
+    if {![regexp -line {^USRAIL_DRC_STYLE\s+(\S+)\s*$} $output -> style]} {
+        usrail::fail "DRC style not reported by Magic"
+    }
+    if {$style ne $drc_style} {
+        usrail::fail "DRC ran in style $style, not $drc_style (Magic keeps the old style when asked for an unknown one)"
+    }
     if {![regexp -line {^USRAIL_DRC_COUNT\s+(\d+)\s*$} $output -> count]} {
         usrail::fail "DRC count missing from Magic output"
     }
@@ -104,7 +131,12 @@ proc usrail::magic::parse_drc {output} {
     foreach {- n text} [regexp -all -inline -line {^USRAIL_DRC_WHY (\d+) (.*)$} $output] {
         lappend why $text $n
     }
-    return [dict create count $count why $why]
+    set num {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    set boxes {}
+    foreach {- x0 y0 x1 y1 text} [regexp -all -inline -line "^USRAIL_DRC_BOX ($num) ($num) ($num) ($num) (.*)\$" $output] {
+        lappend boxes [list $x0 $y0 $x1 $y1 $text]
+    }
+    return [dict create count $count why $why boxes $boxes]
 }
 
 # Extraction for LVS (devices and connectivity, no parasitics) of the GDS read back

@@ -6,7 +6,7 @@ namespace eval usrail {
     variable libdir [file join $root lib usrail]
 }
 
-foreach part {util kit spec corner cell jobs ngspice magic netgen guardring wire report flow} {
+foreach part {util kit spec corner cell jobs ngspice magic netgen guardring wire report faults flow} {
     source [file join $usrail::libdir $part.tcl]
 }
 

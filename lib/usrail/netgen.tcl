@@ -17,7 +17,9 @@ proc usrail::netgen::lvs {cell layout_netlist schematic dir} {
         [usrail::read_text [file join $dir report.json]]]
 }
 
-# Returns {match 0|1 topology 0|1 property_errors 0|1 reasons {...}}.
+# Returns {match 0|1 topology 0|1 property_errors 0|1 reasons {...}
+#          property_devices {..} property_text {..}}: the schematic devices netgen
+# found property errors on, and each error as "DEVICE: name layout/schematic".
 proc usrail::netgen::verdict {report json_text} {
     set reasons {}
     set uniquely [regexp {Circuits match uniquely} $report]
@@ -31,6 +33,8 @@ proc usrail::netgen::verdict {report json_text} {
         set data {}
     }
     set json_props 0
+    set devices {}
+    set texts {}
     foreach circuit $data {
         foreach key {badnets badelements properties} {
             if {[dict exists $circuit $key] && [llength [dict get $circuit $key]]} {
@@ -38,9 +42,33 @@ proc usrail::netgen::verdict {report json_text} {
                 if {$key eq "properties"} { set json_props 1 }
             }
         }
+        if {[dict exists $circuit properties]} {
+            foreach pair [dict get $circuit properties] {
+                lassign [property_pair $pair] device text
+                lappend devices $device
+                lappend texts $text
+            }
+        }
     }
     set topology [expr {$uniquely && !$nomatch}]
     set property_errors [expr {$props || $json_props}]
     return [dict create match [expr {[llength $reasons] == 0}] topology $topology \
-        property_errors $property_errors reasons [lsort -unique $reasons]]
+        property_errors $property_errors reasons [lsort -unique $reasons] \
+        property_devices [lsort -unique $devices] property_text $texts]
+}
+
+# One entry of report.json's properties: {{LAYOUT_DEV {{NAME VALUE}..}} {SCHEM_DEV {..}}}.
+# Returns {SCHEMATIC_DEVICE "SCHEMATIC_DEVICE: NAME LAYOUT/SCHEMATIC ..."}.
+proc usrail::netgen::property_pair {pair} {
+    lassign $pair layout schematic
+    lassign $layout - lprops
+    lassign $schematic device sprops
+    set diffs {}
+    foreach p $sprops {
+        lassign $p name value
+        set lv "-"
+        foreach q $lprops { if {[lindex $q 0] eq $name} { set lv [lindex $q 1] } }
+        lappend diffs "$name $lv/$value"
+    }
+    return [list $device "$device: [join $diffs {, }]"]
 }

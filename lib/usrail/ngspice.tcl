@@ -78,11 +78,18 @@ proc usrail::ngspice::prepare {dir cell bench conditions view corner_name corner
         cmd [list ngspice -b bench.spice] view $view corner $corner_name feeds $feeds mc $mc]
 }
 
-# Lines that name a failure. ngspice can print "gmin stepping failed" and still
-# converge by another method; until a committed case of that exists, any "failed" line
-# stops the run (a false crash, never a false pass).
+# Lines that name a failure. ngspice reports each operating-point method that gives up
+# ("Dynamic gmin stepping failed", "gmin step failed", "source stepping failed") and
+# then tries the next one: such a line is a warning the run recovered from when the
+# analysis goes on to give its figures. A failed analysis still shows as a problem: its
+# abort or error line, and the figures it never printed.
+proc usrail::ngspice::is_recovered {line} {
+    return [regexp -nocase {\m(gmin|source) step(ping)? failed\M|\mlast gmin step failed\M} $line]
+}
+
 proc usrail::ngspice::is_problem {line} {
-    return [regexp -nocase {^\s*error\M|\mfailed\M|fatal|aborted|timestep too small} $line]
+    if {[is_recovered $line]} { return 0 }
+    return [regexp -nocase {^\s*error\M|\mfailed\M|fatal|aborted|timestep too small|iteration limit} $line]
 }
 
 # Figures from one finished run: {figures {MEASURE VALUE} problems {..} note TEXT}.
@@ -92,8 +99,12 @@ proc usrail::ngspice::parse {output wanted} {
     set problems {}
     set figures {}
     set note ""
+    set recovered 0
+    set optran 0
     foreach line [split $output \n] {
+        if {[string match "*Transient op finished successfully*" $line]} { set optran 1 }
         if {[is_problem $line]} { lappend problems [string trim $line] }
+        if {[is_recovered $line]} { incr recovered }
         if {[regexp {condition met:\s*stop\s+when} $line]} {
             set note "stopped by runaway guard: lower bound"
         }
@@ -103,6 +114,10 @@ proc usrail::ngspice::parse {output wanted} {
     }
     foreach m $wanted {
         if {![dict exists $figures $m]} { lappend problems "figure $m missing" }
+    }
+    if {$recovered && ![llength $problems]} {
+        set how [expr {$optran ? "by ngspice's transient operating point" : "by a later method"}]
+        set note [string trim "$note; operating point found $how after $recovered stepping warning(s)" "; "]
     }
     return [dict create figures $figures problems $problems note $note]
 }

@@ -187,7 +187,7 @@ proc usrail::report::row_line {row id view j corners} {
 
 # A figure with a note (a run stopped by its runaway guard) is a lower bound: marked '*'.
 proc usrail::report::marker {fig} {
-    return [expr {[dict get $fig note] ne "" ? "*" : ""}]
+    return [expr {[string match "*lower bound*" [dict get $fig note]] ? "*" : ""}]
 }
 
 # Mean, sigma and worst run of every Monte Carlo line, per corner.
@@ -243,7 +243,7 @@ proc usrail::report::cell_table {spec cell judged figures} {
     usrail::say "== $cell"
     print_table $lines
     mismatch_summary $spec $judged
-    if {[llength [lmap f $figures {expr {[dict get $f note] ne "" ? 1 : [continue]}}]]} {
+    if {[llength [lmap f $figures {expr {[marker $f] ne "" ? 1 : [continue]}}]]} {
         usrail::say "* lower bound: the run was stopped by its runaway guard"
     }
 }

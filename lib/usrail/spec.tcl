@@ -280,6 +280,16 @@ proc usrail::spec::row_conditions {spec row} {
     return $c
 }
 
+# The run plan of one simulated row alone (a planted fault is simulated for the row
+# that must catch it): {bench B conditions C corners C feeds {ROW MEASURE}}.
+proc usrail::spec::row_plan {spec id} {
+    if {![dict exists $spec rows $id]} { usrail::fail "no row '$id' in the spec" }
+    set row [dict get $spec rows $id]
+    if {![is_sim_row $row]} { usrail::fail "row $id is not simulated (bench [dict get $row bench])" }
+    return [dict create bench [dict get $row bench] conditions [row_conditions $spec $row] \
+        corners [in_spec_order $spec [dict get $row corners]] feeds [list $id [dict get $row measure]]]
+}
+
 # Runs a cell needs. Rows sharing a bench and its conditions share the run:
 # KEY -> {bench B conditions C corners C views V feeds {ROW MEASURE ...} mismatch C}
 # KEY is the bench name, with the conditions a row overrides appended (name=value).

@@ -60,6 +60,18 @@ namespace eval rclamp {
     # Signal wire half width (metal2 tracks) and metal3 track half width.
     variable sig_hw 0.15
     variable m3_hw 0.3
+    # Planted faults (choices of the faults, not rules).  The spacing fault's VSS stub:
+    # its gap to the ring's metal1, below met1.2 on purpose, its width and its reach
+    # above the bottom rail.
+    variable stub_gap 0.1
+    variable stub_w 0.3
+    variable stub_h 1.0
+    # ring_far: the far ring's tap lies this far outside the cell's bounding box, and
+    # its metal1 strap to the bottom VSS rail is this wide.
+    variable far_gap 2.0
+    variable far_strap_w 1.0
+    # The fault switches, in step with the `fault` lines of cells/rclamp/cell.tcl.
+    variable faults {none spacing width guardring ringgap ring_float ring_far ring_ntap w10 capopen}
 }
 
 # ---------------------------------------------------------------- small helpers
@@ -179,15 +191,25 @@ proc rclamp::row_split {nf max_fpr} {
     return $out
 }
 
+# Discharge fingers the layout draws, each of the schematic's finger width.  width
+# drops a tenth of them, at least one (same topology, W past netgen's 1 % tolerance at
+# any size); w10 draws a tenth of them, so the layout's clamp is a tenth as strong as
+# the schematic's (rail_peak_v must fail on the extracted fault).
+proc rclamp::fingers_drawn {nf fault} {
+    switch $fault {
+        width { return [expr {$nf - int(ceil($nf / 10.0))}] }
+        w10 { return [expr {max(1, int(round($nf / 10.0)))}] }
+        default { return $nf }
+    }
+}
+
 # Generates one finger-row cell per distinct finger count and measures it.
 proc rclamp::discharge_cells {w nf l fault} {
     variable ring_in_left
     variable ring_in_right
     variable lu_margin
     set wf [expr {$w / double($nf)}]
-    # The width fault drops 5 % of the fingers (same topology, smaller total W):
-    # beyond netgen's 1 % width tolerance.
-    set ndraw [expr {$fault eq "width" ? $nf - int(ceil($nf / 20.0)) : $nf}]
+    set ndraw [fingers_drawn $nf $fault]
     # Fingers per row from a two-finger probe: the farthest n-diffusion, mid-row,
     # stays lu_margin inside LU.2 of the ring's side taps.
     set c2 [make sky130_fd_pr__nfet_01v8 w $wf l $l nf 2 guard 0]
@@ -229,8 +251,9 @@ proc rclamp::discharge_plan_x {info xc_min} {
         vss_x1 [expr {$xr + $hw}] xc [expr {$xr + $hw + $w}]]
 }
 
-# Draws the discharge block above the bottom VSS rail (top edge y0).  Returns the
-# points the rest of the cell connects to.
+# Draws the discharge block above the bottom VSS rail (top edge y0); ring is the
+# ptap_ring mode and options (ring_spec).  Returns the points the rest of the cell
+# connects to.
 proc rclamp::discharge_draw {info px y0 ring} {
     variable bus_w
     variable stack_w
@@ -337,7 +360,7 @@ proc rclamp::discharge_draw {info px y0 ring} {
     # would stack under the rails' port labels).
     set yb [expr {$y0 + $rhw}]
     set yt [expr {max([lindex $bands end 2], $vgy + $stack_w / 2.0 + [rule met1.space]) + $rhw}]
-    ptap_ring $xl $yb $xr $yt $ring
+    ptap_ring $xl $yb $xr $yt {*}$ring
 
     # Metal2 bands: VDD to the left rail, VSS to the right rail.
     set x_first [expr {$xs - $vmw / 2.0}]
@@ -725,7 +748,9 @@ proc rclamp::draw_rc {dev g} {
 }
 
 # Top plates joined on metal4 in the gap between the caps and tapped down to the
-# VX track; bottom plates strapped to VSS2 with via2 below the capm edge.
+# VX track; bottom plates strapped to VSS2 with via2 below the capm edge.  The capopen
+# fault leaves out that one via3, the only tie of both top plates to VX: the plates
+# and their metal4 float, and VX keeps only its wiring capacitance.
 proc rclamp::draw_caps {dev g xmid} {
     set cb [dict get $dev C bb]
     set half [lindex $cb 2]
@@ -734,7 +759,9 @@ proc rclamp::draw_caps {dev g xmid} {
     set cy [dict get $g cy]
     set y_lo [dict get $g y_lo]
     rect m4 [expr {$c1x + $half - 0.75}] [expr {$y_lo - 0.5}] [expr {$c2x - $half + 0.75}] [expr {$cy + 10.0}]
-    via_at via3 $xmid $y_lo
+    if {[param fault] ne "capopen"} {
+        via_at via3 $xmid $y_lo
+    }
     # One metal3 region for both plates: otherwise each plate is "unrelated
     # metal3" within capm.11 of the other cap's capm.
     rect m3 [expr {$c1x + $half - 0.1}] [expr {$cy + [lindex $cb 1]}] \
@@ -772,6 +799,61 @@ proc rclamp::draw_cb {dev g} {
     vwire m4 $bx [expr {$y + ([lindex $cm 1] + [lindex $cm 3]) / 2.0}] $by $m3_hw
 }
 
+# ---------------------------------------------------------------- planted faults
+
+# The discharge ring as ptap_ring draws it for each fault: guardring and ring_far
+# delete it, ringgap opens it, ring_float keeps it without a single mcon (its tap,
+# licon and li1 then meet no metal: the ring's metal1 still abuts the VSS rails, but
+# no li1 or diffusion of the ring touches anything else), ring_ntap swaps its implant.
+proc rclamp::ring_spec {fault} {
+    switch $fault {
+        guardring - ring_far { return none }
+        ringgap { return open }
+        ring_float { return {closed -mcon 0} }
+        ring_ntap { return {closed -implant n} }
+        default { return closed }
+    }
+}
+
+# spacing: a VSS metal1 stub reaching 0.1 um down into the bottom rail, stub_gap left
+# of the ring's metal1 (met1.2 needs more): a spacing error, no new net.  Where it was
+# planted is left in ::layout_fault_mark {x0 y0 x1 y1} (um): the gap between stub and
+# ring, grown across by met1.2 on both sides, because Magic draws a spacing error as
+# bands inside the two metal edges, which only touch the bare gap.
+proc rclamp::spacing_stub {blk} {
+    variable rail_w
+    variable stub_gap
+    variable stub_w
+    variable stub_h
+    set ring_x [expr {[dict get $blk xl] - [dict get [ptap_ring_hw] m1]}]
+    set x2 [expr {$ring_x - $stub_gap}]
+    set top [expr {$rail_w + $stub_h}]
+    rect m1 [expr {$x2 - $stub_w}] [expr {$rail_w - 0.1}] $x2 $top
+    # the ring's metal1 starts on the rail's top edge
+    set s [rule met1.space]
+    set mark [list [expr {$x2 - $s}] $rail_w [expr {$ring_x + $s}] $top]
+    set ::layout_fault_mark [lmap v $mark {format %.3f [snap $v]}]
+}
+
+# ring_far: one closed, contacted p-tap ring far_gap outside the whole cell's bounding
+# box, its metal1 strapped to the bottom VSS rail (the cell's lower edge) at the rail's
+# middle: tied and closed around every gate, so only a check of the ring's distance
+# to the devices can catch it (the ring check's latch-up distance, and LU.2 of Magic's
+# full DRC deck: no drawing of this fault can hide from that one).
+proc rclamp::far_ring {} {
+    variable far_gap
+    variable far_strap_w
+    lassign [cellbox rclamp] x0 y0 x1 y1
+    set hw [ptap_ring_hw]
+    set d [expr {$far_gap + [dict get $hw psd]}]
+    set yb [expr {$y0 - $d}]
+    ptap_ring [expr {$x0 - $d}] $yb [expr {$x1 + $d}] [expr {$y1 + $d}] closed
+    # abuts both metal1 edges (painting over the ring's mcon row would change it)
+    set xm [expr {($x0 + $x1) / 2.0}]
+    rect m1 [expr {$xm - $far_strap_w / 2.0}] [expr {$yb + [dict get $hw m1]}] \
+        [expr {$xm + $far_strap_w / 2.0}] $y0
+}
+
 # ---------------------------------------------------------------- top level
 
 proc rclamp::draw {} {
@@ -779,15 +861,18 @@ proc rclamp::draw {} {
     variable prail_layers
     variable ring_gap
     variable rail_w
+    variable faults
     set fault [param fault]
-    if {$fault ni {none spacing width guardring ringgap}} {
-        error "rclamp: unknown fault '$fault'"
+    if {$fault ni $faults} {
+        error "rclamp: unknown fault '$fault' (known: [join $faults {, }])"
     }
+    # only the spacing fault marks where it was planted
+    unset -nocomplain ::layout_fault_mark
     # All generation and measuring first: both load other cells.
     set dev [make_logic]
     set dis [discharge_cells [param discharge_w] [param discharge_nf] [param discharge_l] $fault]
     open_top rclamp
-    set ring [dict get {none closed spacing closed width closed guardring none ringgap open} $fault]
+    set ring [ring_spec $fault]
     set g [plan_x $dev]
     set px [discharge_plan_x $dis [dict get $g xc]]
     set xc [dict get $px xc]
@@ -802,13 +887,9 @@ proc rclamp::draw {} {
     draw_inv3 $dev $g $blk
     draw_rc $dev $g
     draw_cb $dev $g
-    if {$fault eq "spacing"} {
-        # A VSS stub from the bottom rail, met1.2 short of the ring's metal1 (0.1 um):
-        # a spacing error, no new net.
-        set xl [dict get $blk xl]
-        set rhw [dict get $px ring_hw]
-        set x2 [expr {$xl - $rhw - 0.1}]
-        rect m1 [expr {$x2 - 0.3}] [expr {$rail_w - 0.1}] $x2 [expr {$rail_w + 1.0}]
+    switch $fault {
+        spacing { spacing_stub $blk }
+        ring_far { far_ring }
     }
     # Ports on the whole rails, every metal they carry.
     set wv [dict get $blk wv]

@@ -35,7 +35,7 @@ bin/usrail layout CELL [--fault NAME]
 bin/usrail drc|lvs|guardring CELL
 bin/usrail pex CELL [--corners LIST]     one RC extraction per extraction style in use
 bin/usrail wire CELL                     wiring resistance of the cell's `wire` figures
-bin/usrail faults CELL
+bin/usrail faults CELL                   build every planted fault; each must break its own check
 bin/usrail sweep CELL PARAM V1,V2,... [--corners LIST] [--layout yes|no] [--jobs N]
 bin/usrail check [CELL]
 bin/usrail signoff CELL [--corners LIST] [--mc-runs N] [--jobs N]
@@ -55,7 +55,17 @@ swapped in), the netlist with the corner's resistor temperature factor applied
 i seeded with the spec's seed + i, so reruns repeat bit for bit and a short set's runs are
 the first runs of a long one. Nothing is trusted from an exit code: ngspice outputs are
 parsed for errors and failed `.meas`, a missing figure or a missing Monte Carlo run is a
-failure, netgen's report and JSON decide LVS, Magic prints the DRC count.
+failure, netgen's report and JSON decide LVS, Magic prints the DRC count and the DRC
+style it ran (anything but drc(full) is refused: Magic keeps its old style when asked for
+an unknown one). ngspice's "gmin/source stepping failed" warnings are not failures when
+the analysis goes on to give its figures; a failed operating point or analysis is.
+
+Planted faults (`fault NAME CATCHER` in `cells/CELL/cell.tcl`) are built by the cell's own
+layout script with a switch, each in `build/CELL/faults/NAME/`. A fault counts as caught
+only for its own reason: DRC must name the cut rule at the place the script marked; LVS
+must match the topology with property errors on the named device alone; the ring check
+must fail; a simulated row must fail on a measured figure of the RC-extracted fault at
+the row's corners. A crash or a missing figure reads "not caught", with the reason.
 
 Two measured speed-ups, worth knowing before reading the toolchain notes: loading the kit
 by `.lib sky130.lib.spice SECTION` costs about 4 s a run here, while the same section's
@@ -95,7 +105,8 @@ leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  28.64  ... 
 ```
 bin/usrail               entry point
 lib/usrail/*.tcl         the tool, one file per job (spec, corner, cell, jobs, ngspice, magic,
-                         netgen, guardring, wire, report, flow); guardring.py is the KLayout check
+                         netgen, guardring, wire, report, faults, flow); guardring.py is the
+                         KLayout ring check (wiring followed to the VSS label, LU.2 distance)
 lib/layout/              layout primitives (rects, via arrays, stacks, straps, rings, area
                          ports) and the named sky130 rule table, for every cell's Magic script
 spec/usrail.spec         the specification table, every row of the brief: corners and their
@@ -107,6 +118,7 @@ cells/<cell>/layout/     Magic Tcl layout script (floorplan and drawing)
 cells/<cell>/bench/      ngspice bench templates; "* usrail measures: NAME" lists what each
                          measures, @NAME@ are the spec's conditions
 cells/<cell>/doc/        hand analysis and design notes
-tests/                   tcltest suites; inputs in tests/cases/
+tests/                   tcltest suites; inputs in tests/cases/ (small Magic layouts, netlists,
+                         recorded tool outputs; guardring/make_cases.py draws the ring cases)
 ```
 GDS, extraction output and waveforms are rebuilt, never committed.

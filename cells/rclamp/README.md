@@ -148,9 +148,34 @@ and the worst run.
   bench stops at 3.9 V, so a figure there is a lower bound, marked `*` (and fails 3.6 V).
 
 ## Planted faults (`cell.tcl`, built by the same layout script with a switch)
-| fault | what the script draws | caught by |
-|---|---|---|
-| spacing | a VSS metal1 stub 0.1 um from the ring's metal1 | DRC (met1.2) |
-| width | 20 of the 400 discharge fingers left out (5 %, past netgen's 1 % tolerance), layout only | LVS property error, topology matching |
-| guardring | no guard ring around the discharge device | ring check |
-| ringgap | the ring opened by a 1 um gap, substrate still tapped | ring check only |
+`usrail faults rclamp` builds each one in its own folder (build/rclamp/faults/NAME/) and
+counts it caught only when its own check breaks for the named reason; anything else
+(a crash, a missing figure, an error elsewhere) reads "not caught" and says why.
+
+| fault | what the script draws | caught by | caught when |
+|---|---|---|---|
+| spacing | a VSS metal1 stub 0.1 um from the ring's metal1 | DRC | an error naming met1.2 touches the marked place |
+| width | a tenth of the discharge fingers left out (40 of 400), layout only | LVS | topology matches, property error on XMD alone (w 1800/2000) |
+| guardring | no guard ring around the discharge device | ring check | FAIL verdict |
+| ringgap | the ring opened by a 1 um gap, substrate still tapped | ring check | FAIL (DRC and LVS are clean) |
+| ring_float | every mcon of the ring removed: tap, licon, li1 kept | ring check | FAIL: ring net floating (DRC and LVS are clean) |
+| ring_far | ring deleted, one tied p-tap ring 2 um outside the cell | ring check | FAIL: n-diffusion up to 26 um from a ring contact |
+| ring_ntap | the ring drawn with n implant | ring check | FAIL: no p-tap ring around the gates |
+| w10 | the discharge device at a tenth of its width (40 fingers) | rail_peak_v, extracted, 15 corners | every corner stops at the 3.9 V guard: at least 3.9 V |
+| capopen | the via3 tying both MIM top plates to VX left out | on_time_ss, extracted, ss corners | the clamp never fires: 0 ns |
+
+The ring check (lib/usrail/guardring.py, KLayout) extracts the wiring (tap, licon, li1,
+mcon, metal1-5 with the port labels; p-taps are never joined through the substrate),
+takes as discharge device every NMOS finger between the VDD and VSS nets, and requires
+each inside a closed p-tap ring whose net is VSS, with every discharge n-diffusion within
+LU.2's 15 um (`lu.ptap.dist` in lib/layout/sky130_rules.tcl) of the ring's licon cuts.
+The good cell: 400 discharge fingers, worst distance 13.12 um. Magic's DRC also flags
+ring_far, ring_ntap and guardring (LU.2, diff/tap.10); ringgap and ring_float only the
+ring check sees.
+
+The ESD run of w10 reaches the bench's 3.9 V runaway guard at every corner, so its
+figure is a lower bound, and a lower bound above an upper limit proves the limit broken
+(against a >= limit it proves nothing, and the catcher does not count it). The capopen runs leave the MIM plates floating: every DC
+operating-point method fails on that node, ngspice's transient operating point then
+succeeds (the supply starts at 0 V, so all nodes are 0), and the parser reads those
+warnings as recovered, not as a crash.

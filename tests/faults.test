@@ -150,3 +150,7 @@ test faults-sim-8 {no run at all: not caught} -body {
     set spec [usrail::spec::load]
     dict get [usrail::faults::sim_verdict on_time_ss [dict get $spec rows on_time_ss] {}] line
 } -result {on_time_ss: no run}
+
+test faults-sim-9 {a transient interrupted without its guard firing: not caught} -body {
+    dict get [sim_verdict rail_peak_v ss85 esd_interrupted.out 0] line
+} -result {rail_peak_v at ss85 did not run through: tran simulation interrupted}

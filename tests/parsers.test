@@ -63,10 +63,11 @@ test ngspice-gmin-2 {a failed operating point is a problem, and its figure is mi
 test ngspice-gmin-3 {each stepping warning is recovered, never a problem by itself} -body {
     lmap line {{Warning: Dynamic gmin stepping failed} {Warning: True gmin stepping failed}
         {Warning: source stepping failed} {Warning: gmin step failed} {Warning: Last gmin step failed}
-        {Warning: spice3 gmin stepping failed} {tran simulation(s) aborted} { meas tran t_on integ x failed!}} {
+        {Warning: spice3 gmin stepping failed} {tran simulation(s) aborted} { meas tran t_on integ x failed!}
+        {    Simulation interrupted due to error!}} {
         list [usrail::ngspice::is_recovered $line] [usrail::ngspice::is_problem $line]
     }
-} -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {0 1} {0 1}}
+} -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {0 1} {0 1} {0 1}}
 
 test ngspice-render-1 {a bench template is fed the spec's conditions, a row's override wins} -body {
     set spec [usrail::spec::load]

@@ -89,7 +89,7 @@ proc usrail::ngspice::is_recovered {line} {
 
 proc usrail::ngspice::is_problem {line} {
     if {[is_recovered $line]} { return 0 }
-    return [regexp -nocase {^\s*error\M|\mfailed\M|fatal|aborted|timestep too small|iteration limit} $line]
+    return [regexp -nocase {^\s*error\M|\mfailed\M|fatal|aborted|interrupted|timestep too small|iteration limit} $line]
 }
 
 # Figures from one finished run: {figures {MEASURE VALUE} problems {..} note TEXT}.
@@ -101,8 +101,12 @@ proc usrail::ngspice::parse {output wanted} {
     set note ""
     set recovered 0
     set optran 0
+    # the runaway guard ends a transient with "tran simulation interrupted": that is the
+    # guard's own stop when its condition fired, a stop for any other reason otherwise
+    set guard [regexp {condition met:\s*stop\s+when} $output]
     foreach line [split $output \n] {
         if {[string match "*Transient op finished successfully*" $line]} { set optran 1 }
+        if {$guard && [regexp {^\s*tran simulation interrupted\s*$} $line]} { continue }
         if {[is_problem $line]} { lappend problems [string trim $line] }
         if {[is_recovered $line]} { incr recovered }
         if {[regexp {condition met:\s*stop\s+when} $line]} {

@@ -11,7 +11,7 @@ test cli-unknown-command {unknown command} -body {
 
 test cli-unknown-cell {unknown cell} -body {
     usrail_cli drc nosuchcell
-} -result {1 {usrail: unknown cell 'nosuchcell' (known: rclamp)}}
+} -result {1 {usrail: unknown cell 'nosuchcell' (known: rclamp, sram8t)}}
 
 test cli-unknown-corner {unknown corner} -body {
     usrail_cli sim rclamp --corners tt27,zz99

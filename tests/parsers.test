@@ -157,3 +157,30 @@ test mc-chunks-1 {40 runs in parts of 5, seeded seed+part, numbered on; 8 runs a
     set c8 [usrail::flow::mc_chunks 8 100]
     list [llength $c40] [lindex $c40 end] $c8
 } -result {8 {runs 5 seed 107 first 36 part 7} {{runs 5 seed 100 first 1 part 0} {runs 3 seed 101 first 6 part 1}}}
+
+test ngspice-step-bound {a transient stopped by its step bound (`stop after N`) is unfinished: a problem, though a figure was printed} -body {
+    set r [usrail::ngspice::parse [case_text ngspice step_bound.out] vpeak]
+    list [lindex [dict get $r problems] 0] [llength [dict get $r problems]] [dict get $r note]
+} -result {{stopped at its step bound of 300 timepoints: the transient did not finish} 2 {}}
+
+test ngspice-step-bound-2 {the same run without the bound firing (its guard stop) keeps its figure} -body {
+    set out [string map {"stop  after 300" "stop when v(vdd) > 3.9"} [case_text ngspice step_bound.out]]
+    set r [usrail::ngspice::parse $out vpeak]
+    list [dict get $r problems] [dict get $r note]
+} -result {{} {stopped by runaway guard: lower bound}}
+
+# timestep_too_small.spice made timestep_too_small.out: ngspice prints its figure anyway
+test ngspice-timestep {"Timestep too small" is a failure in its own right, named first, and the figure printed after it is not taken} -body {
+    set r [usrail::ngspice::parse [case_text ngspice timestep_too_small.out] vmax]
+    list [string match "doAnalyses: TRAN:  Timestep too small*" [lindex [dict get $r problems] 0]] \
+        [expr {[llength [dict get $r problems]] >= 2}]
+} -result {1 1}
+
+# The exit status counts too: a run whose output looks complete but whose ngspice exited
+# non-zero is a failure.
+test ngspice-exitcode {a run that printed its figures but exited non-zero fails} -body {
+    set dir [scratch parsers exitcode]
+    usrail::write_text [file join $dir run.out] [case_text ngspice leakage_ok.out]
+    set job [dict create name demo/run dir $dir feeds {leak_standby leak_standby} mc {} view schematic corner tt27 inputs {}]
+    list [usrail::flow::collect_sims [list $job] {demo/run 1}] [usrail::flow::collect_sims [list $job] {demo/run 0}]
+} -result {{{demo/run: ngspice exit code 1}} {}}

@@ -14,15 +14,31 @@ proc capture_stdout {script varname} {
     return $result
 }
 
+# The record of inputs the demo cell's figures carry: made from the demo cell as it is.
+proc demo_inputs {} {
+    return [dict create params [usrail::inputs::params [usrail::cell::load demo]]]
+}
+
+# Appends figure lines (dicts) to a result.tcl, each with the demo cell's inputs.
+proc add_figures {path lines} {
+    set f [open $path a]
+    foreach line $lines {
+        if {[string trim $line] eq ""} { continue }
+        puts $f [dict merge $line [dict create inputs [demo_inputs]]]
+    }
+    close $f
+}
+
 # A build folder of figures for the cell "demo" under a scratch root.
 proc with_figures {figfile body} {
-    set saved $usrail::root
-    set usrail::root [file join [tcltest::temporaryDirectory] report_root]
-    file delete -force $usrail::root
-    file mkdir [usrail::build_dir demo sim]
-    file copy [case report $figfile] [usrail::build_dir demo sim result.tcl]
-    try { uplevel 1 $body } finally { set usrail::root $saved }
+    with_build [scratch report_root] {
+        file mkdir [usrail::build_dir demo sim]
+        add_figures [usrail::build_dir demo sim result.tcl] [split [case_text report $figfile] \n]
+        uplevel 1 $body
+    }
 }
+
+
 
 proc judged {specfile} {
     set spec [usrail::spec::load [case spec $specfile]]
@@ -85,12 +101,10 @@ test report-missing-1 {a missing corner fails the row though the others pass} -b
 } -result {FAIL {no figure at tt27}}
 
 test report-unmeasured-1 {nothing measured: binding rows UNMET, pex_meets UNMET} -body {
-    set saved $usrail::root
-    set usrail::root [file join [tcltest::temporaryDirectory] empty_root]
-    try {
+    with_build [scratch empty_root] {
         set j [judged minimal.spec]
         list [dict get $j {leak schematic} status] [dict get $j {pex_meets -} status]
-    } finally { set usrail::root $saved }
+    }
 } -result {UNMET UNMET}
 
 
@@ -104,9 +118,7 @@ test report-mc-1 {a mismatch line is judged on its worst run, apart from the cor
 
 test report-mc-2 {one run just past the limit fails the mismatch line, and check names it} -body {
     with_figures figures.tcl {
-        set f [open [usrail::build_dir demo sim result.tcl] a]
-        puts $f {row leak view schematic corner ss85 value 5.01e-7 note {} mc 4}
-        close $f
+        add_figures [usrail::build_dir demo sim result.tcl] {{row leak view schematic corner ss85 value 5.01e-7 note {} mc 4}}
         set spec [usrail::spec::load [case spec minimal.spec]]
         set code [capture_stdout {usrail::report::check $spec demo} text]
         list [dict get [judged minimal.spec] {leak {schematic mm}} status] \
@@ -154,14 +166,51 @@ test report-pex-2 {pex_meets counts binding lines only: a stretch miss in the ex
 } -result 1
 
 test report-collect-1 {the faults step's count is collected; the planted faults' own runs and sweeps are not} -body {
-    set saved $usrail::root
-    set usrail::root [file join [tcltest::temporaryDirectory] collect_root]
-    file delete -force $usrail::root
-    try {
+    with_build [scratch collect_root] {
         usrail::write_figures [usrail::build_dir demo faults] [list [usrail::figure faults_missed 0]]
         usrail::write_figures [usrail::build_dir demo faults width lvs] [list [usrail::figure lvs_match 0]]
         usrail::write_figures [usrail::build_dir demo sweep discharge_w=500 sim] [list [usrail::figure leak 1e-6]]
         usrail::write_figures [usrail::build_dir demo lvs] [list [usrail::figure lvs_match 1]]
         lsort [lmap f [usrail::report::collect demo] {list [dict get $f row] [dict get $f value]}]
-    } finally { set usrail::root $saved }
+    }
 } -result {{faults_missed 0} {lvs_match 1}}
+
+# ---- stale figures: a figure whose inputs moved since its run is never judged
+
+test report-stale-1 {a figure whose cell parameters changed since its run is stale: its line is UNMET, naming what changed} -body {
+    with_figures figures.tcl {
+        add_figures [usrail::build_dir demo sim result.tcl] {}
+        # one more run of ontime, made from other parameters than the cell has now
+        set f [open [usrail::build_dir demo sim result.tcl] a]
+        puts $f {row ontime view schematic corner ss85 value 4e-7 note {} mc {} inputs {params 0000}}
+        close $f
+        set spec [usrail::spec::load [case spec minimal.spec]]
+        capture_stdout {usrail::report::check $spec demo} text
+        list [regexp -line {^ontime\s+schematic\s+.*\s+UNMET$} $text] \
+            [regexp {ontime \(schematic\)\s+\[demo\]\s+UNMET: stale: params changed since the run \(1 figure\(s\) at ss85\); rerun} $text]
+    }
+} -result {1 1}
+
+test report-stale-2 {a figure with no record of its inputs is stale too} -body {
+    with_figures figures.tcl {
+        set f [open [usrail::build_dir demo sim result.tcl] a]
+        puts $f {row drc_clean value 0}
+        close $f
+        set spec [usrail::spec::load [case spec minimal.spec]]
+        capture_stdout {usrail::report::check $spec demo} text
+        regexp {drc_clean\s+\[demo\]\s+UNMET: stale: no record of its inputs changed since the run} $text
+    }
+} -result 1
+
+test report-stale-3 {a fresh figure beside it keeps the line judged on the fresh one only; the table prints "stale" where only stale figures stand} -body {
+    set row [dict create kind binding limit {<= 500} brief {<= 500} unit nA]
+    set fresh [list [usrail::figure leak 1e-7 corner tt27]]
+    set old [list [dict merge [usrail::figure leak 9e-7 corner ss85] {stale netlist}]]
+    set j [usrail::report::judged_line $row $fresh {tt27 ss85} $old]
+    list [dict get $j status] [dict get $j why] [lrange [usrail::report::row_line $row leak schematic $j {tt27 ss85}] 4 5]
+} -result {UNMET {stale: netlist changed since the run (1 figure(s) at ss85); rerun} {100 stale}}
+
+test report-stale-4 {a stale stretch line reads "stale" and gates nothing} -body {
+    set row [dict create kind stretch limit {<= 1} unit V]
+    dict get [usrail::report::judge $row {} {} [list [dict merge [usrail::figure v 0.5] {stale bench}]]] status
+} -result stale

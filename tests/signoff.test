@@ -1,6 +1,6 @@
 # The rclamp sign-off itself, end to end, and each way the tool must refuse a bad result.
 
-set ::signoff_log [file join $::repo build signoff.out]
+set ::signoff_log [file join $::build_base signoff.out]
 
 # The whole sign-off: 15 corners, both views, the spec's 40 mismatch runs (about 3 min
 # on 8 cores). USRAIL_SIGNOFF=short runs CI's short corner set with 8 mismatch runs.
@@ -140,9 +140,7 @@ test signoff-wire {both wiring figures measured, from the nominal extraction} -b
 # Each check must stop the tool with a one-line reason. The runs go to a scratch build so
 # the sign-off figures above stay as they are.
 proc scratch_build {name} {
-    set dir [file join $::repo build test_scratch $name]
-    file delete -force $dir
-    return $dir
+    return [scratch test_scratch $name]
 }
 
 foreach {fault step pattern} {
@@ -153,9 +151,9 @@ foreach {fault step pattern} {
     test refuse-$step "a $fault fault makes 'usrail $step' exit non-zero" -body {
         set b [scratch_build $fault]
         lassign [usrail_cli_env [list USRAIL_BUILD $b] layout rclamp --fault $fault] code1
-        lassign [usrail_cli_env [list USRAIL_BUILD $b] $step rclamp] code2 out
-        list $code1 $code2 [regexp -line -- $pattern $out]
-    } -result {0 1 1}
+        lassign [usrail_cli_env [list USRAIL_BUILD $b] $step rclamp --fault $fault] code2 out
+        list $code1 $code2 [regexp -line -- $pattern $out] [file exists [file join $b rclamp layout]]
+    } -result {0 1 1 0}
 }
 
 test refuse-pex-sim {an extracted netlist that does not simulate fails the sim} -body {
@@ -208,8 +206,7 @@ test sweep-1 {a sweep of W builds each point in its own folder; area and leakage
 test mc-repeat-1 {mismatch runs repeat bit for bit, differ from each other, and nest} -body {
     set spec [usrail::spec::load]
     set info [usrail::cell::load rclamp]
-    set base [file join $::repo build test_scratch mc_repeat]
-    file delete -force $base
+    set base [scratch test_scratch mc_repeat]
     set netlist [usrail::cell::schematic $info [file join $base netlist]]
     set corner [usrail::spec::corner $spec ff85]
     set jobs {}
@@ -227,3 +224,102 @@ test mc-repeat-1 {mismatch runs repeat bit for bit, differ from each other, and 
     list [expr {[dict get $v a] eq [dict get $v b]}] [llength [lsort -unique [dict get $v c]]] \
         [expr {[lrange [dict get $v c] 0 2] eq [dict get $v a]}]
 } -result {1 5 1}
+
+# ---- where each figure came from -----------------------------------------------------------
+
+test signoff-inputs {every figure of the sign-off records the inputs of its kind, and check finds each fresh} -body {
+    set spec [usrail::spec::load]
+    set info [usrail::cell::load rclamp]
+    set kinds $usrail::inputs::kinds
+    set tools {sim ngspice layout magic drc magic lvs {magic netgen} guardring klayout wire {} faults {magic netgen klayout ngspice}}
+    set bad {}
+    set n 0
+    usrail::inputs::forget
+    foreach f [usrail::report::collect rclamp] {
+        incr n
+        set bench [dict get $spec rows [dict get $f row] bench]
+        set kind [expr {[usrail::spec::is_sim_row [dict get $spec rows [dict get $f row]]] ? "sim_[dict get $f view]" : $bench}]
+        set want [dict get $kinds $kind]
+        foreach t [dict get $tools [lindex [split $kind _] 0]] { lappend want tool:$t }
+        if {[lsort [dict keys [dict get $f inputs]]] ne [lsort -unique [concat $want [expr {[dict get $f mc] ne "" ? "seed" : ""}]]]} {
+            lappend bad "[dict get $f row] $kind: [dict keys [dict get $f inputs]]"
+        }
+        set why [usrail::inputs::changed $spec $info $f]
+        if {$why ne ""} { lappend bad "[dict get $f row] [dict get $f corner]: stale ($why)" }
+    }
+    list [expr {$n > 100}] [lrange $bad 0 4]
+} -result {1 {}}
+
+# A scratch copy of the repository (everything but build/ and .git/), to edit as a user would.
+proc scratch_repo {name} {
+    set dir [scratch test_scratch $name repo]
+    foreach f [glob -directory $::repo *] {
+        if {[file tail $f] ne "build"} { file copy $f $dir }
+    }
+    return $dir
+}
+
+# What check needs of a sign-off, copied to a scratch build: the figures and the inputs
+# they name (GDS, extractions and their records).
+proc copy_signoff {to} {
+    set from [usrail::build_dir rclamp]
+    foreach f [concat [fileutil::findByPattern $from {result.tcl inputs.tcl *.pex.spice}] [list [file join $from layout rclamp.gds]]] {
+        set rel [fileutil::stripPath $from $f]
+        if {[string match sweep/* $rel] || [string match faults/*/* $rel]} { continue }
+        file mkdir [file join $to rclamp [file dirname $rel]]
+        file copy $f [file join $to rclamp $rel]
+    }
+}
+
+proc repo_cli {repo build args} {
+    set code 0
+    if {[catch {exec env USRAIL_BUILD=$build [file join $repo bin usrail] {*}$args 2>@1} out opts]} {
+        set code [lindex [dict get $opts -errorcode] 2]
+    }
+    return [list $code $out]
+}
+
+proc line_of {text row view} {
+    set l ""
+    regexp -line "^$row\\s+$view\\s+.*\$" $text l
+    return $l
+}
+
+test stale-params {the clamp resized after a sign-off, only tt27 rerun: every old figure of the row is stale, not PASS} -body {
+    set copy [scratch_repo stale_params]
+    set build [scratch test_scratch stale_params build]
+    copy_signoff $build
+    lassign [repo_cli $copy $build check rclamp] code0 before
+    set cf [file join $copy cells rclamp cell.tcl]
+    set text [usrail::read_text $cf]
+    regsub -line {^param discharge_w\s+\d+} $text {param discharge_w  20000} text
+    regsub -line {^param discharge_l\s+[0-9.]+} $text {param discharge_l  0.15} text
+    usrail::write_text $cf $text
+    lassign [repo_cli $copy $build sim rclamp --corners tt27] code1
+    lassign [repo_cli $copy $build check rclamp] code2 after
+    set sch [line_of $after leak_standby schematic]
+    list $code0 [regexp {\mstale\M} [line_of $before leak_standby schematic]] $code1 $code2 \
+        [regexp {\mstale\M} $sch] [regexp {UNMET$} $sch] \
+        [regexp {leak_standby \(schematic\)\s+\[rclamp\]\s+UNMET: stale: [^\n]*params[^\n]*ff85} $after] \
+        [regexp {leak_standby \(extracted\)\s+\[rclamp\]\s+UNMET: stale: [^\n]*params} $after] \
+        [regexp {area_total\s+\[rclamp\]\s+UNMET: stale: [^\n]*params} $after]
+} -result {0 0 0 0 1 1 1 1 1}
+
+test stale-fault-layout {a fault layout leaves the good one alone; its GDS put in the good one's place makes every layout figure stale} -body {
+    set copy [scratch_repo stale_fault]
+    set build [scratch test_scratch stale_fault build]
+    copy_signoff $build
+    set gds [file join $build rclamp layout rclamp.gds]
+    set good [usrail::inputs::file_print $gds]
+    lassign [repo_cli $copy $build layout rclamp --fault spacing] code1
+    set kept [expr {[usrail::inputs::file_print $gds] eq $good}]
+    lassign [repo_cli $copy $build check rclamp] code2 out2
+    file copy -force [file join $build rclamp faults spacing layout rclamp.gds] $gds
+    lassign [repo_cli $copy $build check rclamp] code3 out3
+    set stale {}
+    foreach row {drc_clean lvs_match guard_ring area_total pex_meets} {
+        lappend stale [regexp "$row\\s+\\\[rclamp\\\]\\s+UNMET: stale" $out3]
+    }
+    list $code1 $kept [regexp -line {^drc_clean\s.*PASS$} $out2] $code3 $stale \
+        [regexp {rail_peak_v \(extracted\)\s+\[rclamp\]\s+UNMET: stale: gds changed} $out3]
+} -result {0 1 1 0 {1 1 1 1 1} 1}

@@ -117,6 +117,15 @@ foreach {name pattern} {
     milestone_moved  {*row leak: limit <= 600 differs from <= 500 fixed at milestone 1*}
     milestone_unrecorded {*row late: binding row not in the milestone 1 record*}
     milestone_norecord {*milestone 1: no record file *no_such_file.limits*}
+    unknown_cell     {*row leak: cell 'dmeo' has no folder cells/dmeo (known: *demo*}
+    unknown_bench    {*row leak: cell demo has no bench 'bench_leakge' (known: bench_leakage, bench_on_time)*}
+    unknown_measure  {*row leak: bench bench_leakage does not measure 'i_suply' (its header: i_supply)*}
+    unknown_condition {*row leak: unknown condition 'cral' (the spec's conditions: vdd, crail)*}
+    duplicate_conditions {*'conditions' declared twice*}
+    duplicate_condition_name {*conditions: not a list of name value pairs, each name once*}
+    duplicate_montecarlo {*'montecarlo' declared twice*}
+    duplicate_released {*'released' declared twice*}
+    duplicate_cornerset {*cornerset ci: declared twice*}
 } {
     test spec-bad-$name "malformed spec ($name) is a one-line usrail error" -body {
         list [catch {usrail::spec::load [case spec $name.spec]} msg opts] \

@@ -1,17 +1,32 @@
 # A cell's own description (cells/CELL/cell.tcl) and the views built from it.
 
-namespace eval usrail::cell {}
+namespace eval usrail::cell {
+    # folders searched for cells after the repository's cells/ (the tests add their
+    # small fixture cells here)
+    variable extra_dirs {}
+}
 
+proc usrail::cell::roots {} {
+    variable extra_dirs
+    return [concat [list [file join $usrail::root cells]] $extra_dirs]
+}
+
+# A cell is a folder holding cell.tcl; the first root that has it wins.
 proc usrail::cell::dir {cell} {
+    foreach root [roots] {
+        if {[file exists [file join $root $cell cell.tcl]]} { return [file join $root $cell] }
+    }
     return [file join $usrail::root cells $cell]
 }
 
 proc usrail::cell::known {} {
     set names {}
-    foreach f [glob -nocomplain -directory [file join $usrail::root cells] */cell.tcl] {
-        lappend names [file tail [file dirname $f]]
+    foreach root [roots] {
+        foreach f [glob -nocomplain -directory $root */cell.tcl] {
+            lappend names [file tail [file dirname $f]]
+        }
     }
-    return [lsort $names]
+    return [lsort -unique $names]
 }
 
 # Returns {name CELL ports {..} params {NAME VALUE ..} faults {NAME {catcher C expect E} ..}
@@ -97,18 +112,24 @@ proc usrail::cell::declare {key args} {
 # Every MOS instance gets its diffusion geometry (see sd_geometry) unless written.
 proc usrail::cell::schematic {info {dir ""}} {
     set cell [dict get $info name]
+    set text [schematic_text $info]
+    if {$dir eq ""} { set dir [usrail::build_dir $cell netlist] }
+    set out [file join $dir $cell.spice]
+    usrail::write_text $out $text
+    return $out
+}
+
+proc usrail::cell::schematic_text {info} {
+    set cell [dict get $info name]
     set template [file join [dir $cell] netlist $cell.spice]
+    if {![file readable $template]} { usrail::fail "cell $cell has no netlist $template" }
     set map {}
     dict for {name value} [dict get $info params] { lappend map @$name@ $value }
     set text [string map $map [usrail::read_text $template]]
     if {[regexp {@[A-Za-z0-9_]+@} $text left]} {
         usrail::fail "netlist $template: no cell parameter for $left"
     }
-    set text [sd_geometry $text]
-    if {$dir eq ""} { set dir [usrail::build_dir $cell netlist] }
-    set out [file join $dir $cell.spice]
-    usrail::write_text $out $text
-    return $out
+    return [sd_geometry $text]
 }
 
 namespace eval usrail::cell {

@@ -36,7 +36,11 @@ proc usrail::faults::run {spec info opts} {
         usrail::say "fault $fault -> [dict get $f catcher]: $word ([dict get $v line])"
         if {![dict get $v caught]} { lappend missed $fault }
     }
-    usrail::write_figures $base [list [usrail::figure faults_missed [llength $missed]]]
+    usrail::write_figures $base [list [usrail::figure faults_missed [llength $missed]]] [dict merge \
+        [dict create params [usrail::inputs::params $info] layout_src [usrail::inputs::layout_src $cell] \
+            netlist [usrail::inputs::schematic $info] faults [usrail::inputs::faults $info] \
+            catchers [usrail::inputs::catchers $spec $info]] \
+        [usrail::inputs::tools {magic netgen klayout ngspice}]]
     usrail::say "faults $cell: [expr {[dict size $faults] - [llength $missed]}] of [dict size $faults] caught"
     return $missed
 }

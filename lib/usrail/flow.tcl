@@ -27,7 +27,7 @@ proc usrail::flow::dispatch {command argv} {
     if {$command in {sim signoff sweep pex}} { dict set defaults corners "" }
     if {$command in {sim signoff}} { dict set defaults mc-runs [dict get $spec montecarlo runs] }
     if {$command eq "sim"} { dict set defaults view schematic }
-    if {$command eq "layout"} { dict set defaults fault none }
+    if {$command in {layout drc lvs guardring}} { dict set defaults fault none }
     if {$command eq "sweep"} {
         if {[llength $argv] < 2 || [string match --* [lindex $argv 0]]} {
             usrail::fail "sweep needs a parameter and values: usrail sweep $cell PARAM V1,V2,..."
@@ -53,10 +53,11 @@ proc usrail::flow::spec_cells {spec} {
     return [lsort -unique [lmap {id row} [dict get $spec rows] {dict get $row cell}]]
 }
 
-proc usrail::flow::layout_dir {cell} {
-    set dir [usrail::build_dir $cell layout]
+proc usrail::flow::layout_dir {cell {fault none}} {
+    set dir [layout_home $cell $fault]
     if {![file exists [file join $dir $cell.gds]]} {
-        usrail::fail "no layout of $cell in $dir: run 'usrail layout $cell' first"
+        set opt [expr {$fault eq "none" ? "" : " --fault $fault"}]
+        usrail::fail "no layout of $cell[fault_words $fault] in $dir: run 'usrail layout $cell$opt' first"
     }
     return $dir
 }
@@ -78,22 +79,46 @@ proc usrail::flow::sim_jobs {spec info view base netlist_of selection mc_runs} {
         if {$view ni [dict get $plan views]} { continue }
         usrail::ngspice::check_feeds $cell [dict get $plan bench] [dict get $plan feeds]
         set args [list $cell [dict get $plan bench] [dict get $plan conditions] $view]
+        set bench_print [usrail::inputs::bench $cell [dict get $plan bench] [dict get $plan conditions]]
         foreach c [pick [dict get $plan corners] $selection] {
             set corner [usrail::spec::corner $spec $c]
-            lappend jobs [usrail::ngspice::prepare [file join $base sim $view $key $c] {*}$args \
-                $c $corner [{*}$netlist_of $corner] [dict get $plan feeds]]
+            set netlist [{*}$netlist_of $corner]
+            set job [usrail::ngspice::prepare [file join $base sim $view $key $c] {*}$args \
+                $c $corner $netlist [dict get $plan feeds]]
+            lappend jobs [dict merge $job [dict create inputs \
+                [sim_inputs $info $view $corner $netlist $bench_print 0]]]
         }
         if {!$mc_runs} { continue }
         foreach c [pick [dict get $plan mismatch] $selection] {
             set corner [usrail::spec::corner $spec $c]
+            set netlist [{*}$netlist_of $corner]
             foreach mc [mc_chunks $mc_runs [dict get $spec montecarlo seed]] {
-                lappend jobs [usrail::ngspice::prepare \
+                set job [usrail::ngspice::prepare \
                     [file join $base mc $view $key $c part[dict get $mc part]] {*}$args \
-                    $c $corner [{*}$netlist_of $corner] [dict get $plan feeds] $mc]
+                    $c $corner $netlist [dict get $plan feeds] $mc]
+                set in [sim_inputs $info $view $corner $netlist $bench_print 1]
+                lappend jobs [dict merge $job [dict create inputs [dict merge $in \
+                    [dict create seed [dict get $mc seed]]]]]
             }
         }
     }
     return $jobs
+}
+
+# What a simulation run reads: the cell's parameters, its netlist (for the extracted view
+# the RC extraction, with what that extraction's GDS was built from), the bench, the
+# corner, and ngspice's version.
+proc usrail::flow::sim_inputs {info view corner netlist bench_print mm} {
+    set in [dict create params [usrail::inputs::params $info]]
+    if {$view eq "extracted"} {
+        set in [usrail::inputs::of_pex [dict get $info name] [dict get $corner rcx]]
+        dict set in netlist [usrail::inputs::file_print $netlist]
+    } else {
+        dict set in netlist [usrail::inputs::fingerprint [usrail::read_text $netlist]]
+    }
+    dict set in bench $bench_print
+    dict set in corner [usrail::inputs::corner $corner $mm]
+    return [dict merge $in [usrail::inputs::tools ngspice]]
 }
 
 # Monte Carlo runs in processes of mc_chunk runs, side by side: part i is seeded with
@@ -101,6 +126,12 @@ proc usrail::flow::sim_jobs {spec info view base netlist_of selection mc_runs} {
 # the first runs of a longer set are those of a shorter one (CI's 8 are the first 8 of
 # the sign-off's 40).
 namespace eval usrail::flow { variable mc_chunk 5 }
+
+# The seed of the part that holds Monte Carlo run number `run` (1-based).
+proc usrail::flow::mc_seed {seed run} {
+    variable mc_chunk
+    return [expr {$seed + ($run - 1) / $mc_chunk}]
+}
 
 proc usrail::flow::mc_chunks {runs seed} {
     variable mc_chunk
@@ -156,7 +187,7 @@ proc usrail::flow::collect_sims {jobs codes} {
             }
             usrail::say "  $name: [join [lmap {m v} [dict get $r figures] {string cat "$m = $v"}] {, }] [dict get $r note]"
         }
-        usrail::write_figures [dict get $job dir] $figures
+        usrail::write_figures [dict get $job dir] $figures [dict get $job inputs]
     }
     return $failures
 }
@@ -183,18 +214,39 @@ proc usrail::flow::cmd_sim {spec info opts} {
 
 # ---- layout and its checks ---------------------------------------------------------------
 
-# --fault builds a planted fault in place of the cell, to see a check catch it by hand.
+# --fault builds a planted fault, to see a check catch it by hand. It goes to the fault's
+# own folder, build/CELL/faults/NAME/layout: the good layout and its figures stay.
 proc usrail::flow::cmd_layout {spec info opts} {
     set cell [dict get $info name]
-    set fault [dict get $opts fault]
-    if {$fault ne "none" && ![dict exists $info faults $fault]} {
-        usrail::fail "cell $cell has no fault '$fault' (known: [join [dict keys [dict get $info faults]] {, }])"
-    }
-    set dir [usrail::fresh_dir [usrail::build_dir $cell layout]]
+    set fault [fault_option $info $opts]
+    set dir [usrail::fresh_dir [layout_home $cell $fault]]
     set area [layout_area [usrail::magic::build $info $dir $fault]]
-    if {$fault eq "none"} { usrail::write_figures $dir [list [usrail::figure area_total $area]] }
-    usrail::say "layout $cell: [format {%.5f mm2} $area] -> [file join $dir $cell.gds]"
+    if {$fault eq "none"} {
+        usrail::write_figures $dir [list [usrail::figure area_total $area]] [dict merge \
+            [dict create params [usrail::inputs::params $info] layout_src [usrail::inputs::layout_src $cell] \
+                gds [usrail::inputs::file_print [file join $dir $cell.gds]]] [usrail::inputs::tools magic]]
+    }
+    usrail::say "layout $cell[fault_words $fault]: [format {%.5f mm2} $area] -> [file join $dir $cell.gds]"
     return 0
+}
+
+proc usrail::flow::fault_option {info opts} {
+    set fault [expr {[dict exists $opts fault] ? [dict get $opts fault] : "none"}]
+    if {$fault ne "none" && ![dict exists $info faults $fault]} {
+        usrail::fail "cell [dict get $info name] has no fault '$fault' (known: [join [dict keys [dict get $info faults]] {, }])"
+    }
+    return $fault
+}
+
+proc usrail::flow::fault_words {fault} {
+    return [expr {$fault eq "none" ? "" : " with fault $fault"}]
+}
+
+# Where a layout and the checks run on it live: the cell's own folders, or a planted
+# fault's (which `check` never reads).
+proc usrail::flow::layout_home {cell fault args} {
+    if {$fault eq "none"} { return [usrail::build_dir $cell {*}[expr {[llength $args] ? $args : "layout"}]] }
+    return [usrail::build_dir $cell faults $fault {*}[expr {[llength $args] ? $args : "layout"}]]
 }
 
 proc usrail::flow::layout_area {bbox} {
@@ -229,20 +281,40 @@ proc usrail::flow::layout_check {info check layout_dir dir} {
     usrail::fail "cell $cell: unknown layout check '$check' (drc, lvs, guardring)"
 }
 
-proc usrail::flow::run_layout_check {check info} {
+# --fault runs the check on a planted fault's layout, in that fault's folder.
+proc usrail::flow::run_layout_check {check info opts} {
     variable check_rows
     set cell [dict get $info name]
-    set dir [usrail::fresh_dir [usrail::build_dir $cell $check]]
-    set v [layout_check $info $check [layout_dir $cell] $dir]
-    usrail::write_figures $dir [list [usrail::figure [dict get $check_rows $check] [dict get $v figure]]]
-    if {![dict get $v pass]} { usrail::fail [dict get $v line] }
-    usrail::say [dict get $v line]
+    set fault [fault_option $info $opts]
+    set layout [layout_dir $cell $fault]
+    set dir [usrail::fresh_dir [layout_home $cell $fault $check]]
+    set v [layout_check $info $check $layout $dir]
+    if {$fault eq "none"} {
+        usrail::write_figures $dir [list [usrail::figure [dict get $check_rows $check] [dict get $v figure]]] \
+            [check_inputs $info $check $layout]
+    }
+    if {![dict get $v pass]} { usrail::fail [dict get $v line][fault_words $fault] }
+    usrail::say [dict get $v line][fault_words $fault]
     return 0
 }
 
-proc usrail::flow::cmd_drc {spec info opts} { return [run_layout_check drc $info] }
-proc usrail::flow::cmd_lvs {spec info opts} { return [run_layout_check lvs $info] }
-proc usrail::flow::cmd_guardring {spec info opts} { return [run_layout_check guardring $info] }
+# A layout check reads the GDS (built from what the layout's record says) and, for LVS,
+# the schematic; the ring check also reads the latch-up distance.
+proc usrail::flow::check_inputs {info check layout} {
+    set cell [dict get $info name]
+    set in [usrail::inputs::of_layout $cell]
+    dict set in gds [usrail::inputs::file_print [file join $layout $cell.gds]]
+    switch $check {
+        drc       { set tools magic }
+        lvs       { set tools {magic netgen}; dict set in netlist [usrail::inputs::schematic $info] }
+        guardring { set tools klayout; dict set in rules [usrail::inputs::rules] }
+    }
+    return [dict merge $in [usrail::inputs::tools $tools]]
+}
+
+proc usrail::flow::cmd_drc {spec info opts} { return [run_layout_check drc $info $opts] }
+proc usrail::flow::cmd_lvs {spec info opts} { return [run_layout_check lvs $info $opts] }
+proc usrail::flow::cmd_guardring {spec info opts} { return [run_layout_check guardring $info $opts] }
 
 # ---- extraction --------------------------------------------------------------------------
 
@@ -268,6 +340,11 @@ proc usrail::flow::cmd_pex {spec info opts} {
         set style [usrail::corner::extract_style [dict get $job rcx]]
         set netlist [usrail::magic::rc_netlist $cell [dict get $job dir] $style]
         set text [usrail::read_text $netlist]
+        # what this extraction's GDS was built from: the extracted runs inherit it
+        usrail::write_text [file join [dict get $job dir] inputs.tcl] [dict merge \
+            [usrail::inputs::of_layout $cell] \
+            [dict create gds [usrail::inputs::file_print [file join $layout $cell.gds]]] \
+            [usrail::inputs::tools magic]]\n
         usrail::say "pex $cell $style: [regexp -all -line {^R} $text] resistors, [regexp -all -line {^C} $text] capacitors -> $netlist"
     }
     return 0
@@ -287,7 +364,8 @@ proc usrail::flow::cmd_wire {spec info opts} {
         usrail::say [format "wire %s: %.4f Ohm from %s to %d terminals of the devices gated by %s (%d resistors)" \
             $row [dict get $r ohms] [dict get $w port] [dict get $r terminals] [dict get $w gate] [dict get $r resistors]]
     }
-    usrail::write_figures $base $figures
+    usrail::write_figures $base $figures [dict merge [usrail::inputs::of_pex $cell nom] \
+        [dict create netlist [usrail::inputs::file_print $pex]]]
     return 0
 }
 

@@ -2,8 +2,14 @@
 
 namespace eval usrail::guardring {}
 
+# The Python that runs KLayout's module: $PYTHON_EXE, else the venv scripts/setup.sh makes
+# (build/venv, or $USRAIL_VENV), else python3.
 proc usrail::guardring::python {} {
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
+    set venv [file join $usrail::root build venv]
+    if {[info exists ::env(USRAIL_VENV)] && $::env(USRAIL_VENV) ne ""} { set venv $::env(USRAIL_VENV) }
+    set py [file join $venv bin python]
+    if {[file executable $py]} { return $py }
     return python3
 }
 

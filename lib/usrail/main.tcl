@@ -6,7 +6,7 @@ namespace eval usrail {
     variable libdir [file join $root lib usrail]
 }
 
-foreach part {util kit spec corner cell jobs ngspice magic netgen guardring wire report faults flow} {
+foreach part {util kit spec corner cell jobs ngspice magic netgen guardring wire inputs report faults flow} {
     source [file join $usrail::libdir $part.tcl]
 }
 
@@ -15,10 +15,12 @@ namespace eval usrail {
   sim CELL [--view schematic|extracted] [--corners LIST] [--mc-runs N]
                        the cell's benches at each row's corners (or LIST: corner and
                        corner-set names), with mismatch runs where rows ask for them
-  layout CELL [--fault NAME]  build the layout (Magic Tcl), GDS and area
+  layout CELL [--fault NAME]  build the layout (Magic Tcl), GDS and area; a planted
+                       fault is built in its own folder, build/CELL/faults/NAME/layout
   drc CELL             Magic full-deck DRC on the flattened cell
   lvs CELL             the GDS read back into Magic, extracted, netgen LVS with sizes
   guardring CELL       guard-ring rule check on the GDS
+                       (drc, lvs, guardring --fault NAME: on that fault's layout)
   pex CELL [--corners LIST]   RC extraction in each extraction style the corners use
   wire CELL            wiring resistance figures from the nominal RC extraction
   faults CELL          build each planted fault and prove its check catches it

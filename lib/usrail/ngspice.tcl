@@ -104,6 +104,11 @@ proc usrail::ngspice::parse {output wanted} {
     # the runaway guard ends a transient with "tran simulation interrupted": that is the
     # guard's own stop when its condition fired, a stop for any other reason otherwise
     set guard [regexp {condition met:\s*stop\s+when} $output]
+    # the step bound (`stop after N` accepted timepoints) ends a run that crawls on at
+    # ever smaller steps: it has not finished, so it gives no figure
+    if {[regexp {condition met:\s*stop\s+after\s+(\d+)} $output -> steps]} {
+        lappend problems "stopped at its step bound of $steps timepoints: the transient did not finish"
+    }
     foreach line [split $output \n] {
         if {[string match "*Transient op finished successfully*" $line]} { set optran 1 }
         if {$guard && [regexp {^\s*tran simulation interrupted\s*$} $line]} { continue }

@@ -70,9 +70,11 @@ proc usrail::report::margin {limit value} {
     return [format %+.1f%% [expr {100.0 * $m}]]
 }
 
-# Figures are stored in SI units; limits are written in the row's unit.
+# Figures are stored in SI units; limits are written in the row's unit. The quotient is
+# rounded to 12 digits (ngspice prints 6), so a figure at the limit is at it: 3e-7 s is
+# 300 ns, not 299.99999999999994 ns that fails >= 300.
 proc usrail::report::in_unit {row value} {
-    return [expr {$value / [usrail::spec::unit_scale [dict get $row unit]]}]
+    return [expr {double([format %.12g [expr {$value / [usrail::spec::unit_scale [dict get $row unit]]}]])}]
 }
 
 proc usrail::report::show {value unit} {
@@ -87,7 +89,20 @@ proc usrail::report::show_limit {limit unit} {
 
 # Status of one row (or one view of it) from its figures and the runs it expects.
 # Returns {status S worst FIG missing {...}}.
-proc usrail::report::judge {row figs expected} {
+# stale: figures of this line whose inputs moved since their run (each with its `stale`
+# reason); they are not judged, and any of them leaves the line UNMET.
+proc usrail::report::judge {row figs expected {stale {}}} {
+    set j [judge_fresh $row $figs $expected]
+    if {![llength $stale]} { return $j }
+    set what [lsort -unique [concat {*}[lmap f $stale {split [dict get $f stale] ,}]]]
+    set where [lsort -unique [lmap f $stale {dict get $f corner}]]
+    set at [expr {$where eq "-" ? "" : " at [join $where {, }]"}]
+    dict set j why "stale: [join [lmap w $what {string trim $w}] {, }] changed since the run ([llength $stale] figure(s)$at); rerun"
+    dict set j status [expr {[dict get $row kind] eq "stretch" ? "stale" : "UNMET"}]
+    return $j
+}
+
+proc usrail::report::judge_fresh {row figs expected} {
     set missing {}
     foreach corner $expected {
         if {![llength [where $figs corner $corner]]} { lappend missing $corner }
@@ -128,31 +143,40 @@ proc usrail::report::pex_figure {judged} {
 }
 
 # A judged line keeps the figures it was judged on, for the table and the summaries.
-proc usrail::report::judged_line {row figs expected} {
-    return [dict merge [judge $row $figs $expected] [dict create figs $figs]]
+proc usrail::report::judged_line {row figs expected {stale {}}} {
+    return [dict merge [judge $row $figs $expected $stale] [dict create figs $figs stale $stale]]
 }
 
-proc usrail::report::judge_cell {spec cell figures} {
+# stale: figures whose inputs moved (see freshness); they stand apart, line by line.
+proc usrail::report::judge_cell {spec cell figures {stale {}}} {
     set judged {}
     set rows [usrail::spec::rows_of_cell $spec $cell]
     dict for {id row} $rows {
         if {$id eq "pex_meets"} { continue }
         set mine [where $figures row $id]
+        set old [where $stale row $id]
         if {![usrail::spec::is_sim_row $row]} {
-            dict set judged [list $id -] [judged_line $row $mine {}]
+            dict set judged [list $id -] [judged_line $row $mine {} $old]
             continue
         }
         foreach view [dict get $row views] {
             set here [where $mine view $view]
-            dict set judged [list $id $view] [judged_line $row [where $here mc ""] [dict get $row corners]]
+            set was [where $old view $view]
+            dict set judged [list $id $view] [judged_line $row [where $here mc ""] [dict get $row corners] [where $was mc ""]]
             if {[dict exists $row mismatch]} {
-                dict set judged [list $id "$view mm"] [judged_line $row [mc_runs $here] [dict get $row mismatch]]
+                dict set judged [list $id "$view mm"] [judged_line $row [mc_runs $here] [dict get $row mismatch] [mc_runs $was]]
             }
         }
     }
     if {[dict exists $rows pex_meets]} {
         set j [judged_line [dict get $rows pex_meets] [pex_figure $judged] {}]
-        if {[dict get $j status] eq "FAIL"} {
+        set old [dict keys [dict filter $judged script {key v} {
+            expr {[string match extracted* [lindex $key 1]] && [llength [dict get $v stale]]}
+        }]]
+        if {[llength $old]} {
+            dict set j status UNMET
+            dict set j why "stale extracted figures of [join [lsort -unique [lmap k $old {lindex $k 0}]] {, }]"
+        } elseif {[dict get $j status] eq "FAIL"} {
             set misses [dict keys [dict filter $judged script {key v} {
                 expr {[string match extracted* [lindex $key 1]] && [dict get $v status] in {FAIL UNMET}}
             }]]
@@ -171,6 +195,10 @@ proc usrail::report::row_line {row id view j corners} {
     foreach c $corners {
         set at [where [dict get $j figs] corner $c]
         set f [expr {[llength $at] ? [worst $lim $at] : ""}]
+        if {$f eq "" && [llength [where [dict get $j stale] corner $c]]} {
+            lappend cells stale
+            continue
+        }
         lappend cells [expr {$f eq "" ? "-" : "[show [dict get $f value] $unit][marker $f]"}]
     }
     set w [dict get $j worst]
@@ -248,12 +276,27 @@ proc usrail::report::cell_table {spec cell judged figures} {
     }
 }
 
+# Splits a cell's figures into {fresh stale}: a stale figure's inputs (its netlist,
+# layout, parameters, bench, corner or tools) are no longer what its run read; it
+# carries the reason in `stale`.
+proc usrail::report::freshness {spec cell figures} {
+    usrail::inputs::forget
+    set info [usrail::cell::load $cell]
+    set fresh {}
+    set stale {}
+    foreach f $figures {
+        set why [usrail::inputs::changed $spec $info $f]
+        if {$why eq ""} { lappend fresh $f } else { lappend stale [dict merge $f [dict create stale $why]] }
+    }
+    return [list $fresh $stale]
+}
+
 # Prints the tables and the UNMET list; returns the exit code of `usrail check`.
 proc usrail::report::check {spec cells} {
     set unmet {}
     foreach cell $cells {
-        set figures [collect $cell]
-        set judged [judge_cell $spec $cell $figures]
+        lassign [freshness $spec $cell [collect $cell]] figures stale
+        set judged [judge_cell $spec $cell $figures $stale]
         cell_table $spec $cell $judged $figures
         usrail::say ""
         dict for {key j} $judged {

@@ -35,6 +35,7 @@ proc usrail::spec::load {{file ""}} {
     if {![file readable $file]} { bad $file "cannot read the file" }
     variable parsed [dict create released 0 milestone 0 frozen {} \
         montecarlo {runs 0 seed 0} conditions {} corners {} cornersets {} rows {}]
+    variable seen {}
     set interp [interp create -safe]
     foreach cmd {corner cornerset row released milestone montecarlo conditions} {
         interp alias $interp $cmd {} usrail::spec::declare_$cmd $file
@@ -61,8 +62,17 @@ proc usrail::spec::load {{file ""}} {
     return $state
 }
 
+# A statement that sets one thing for the whole table may appear once: a second one
+# would silently win over the first.
+proc usrail::spec::once {file what} {
+    variable seen
+    if {$what in $seen} { bad $file "'$what' declared twice" }
+    lappend seen $what
+}
+
 proc usrail::spec::declare_released {file value} {
     variable parsed
+    once $file released
     if {![string is boolean -strict $value]} { bad $file "released must be yes or no, not '$value'" }
     dict set parsed released [string is true $value]
 }
@@ -71,6 +81,7 @@ proc usrail::spec::declare_released {file value} {
 # spec (lines `ROW {OP VALUE}`); from then on no limit in force may differ from it.
 proc usrail::spec::declare_milestone {file number record} {
     variable parsed
+    once $file milestone
     if {![string is integer -strict $number] || $number < 1} {
         bad $file "milestone must be a positive integer, not '$number'"
     }
@@ -89,6 +100,7 @@ proc usrail::spec::declare_milestone {file number record} {
 
 proc usrail::spec::declare_montecarlo {file args} {
     variable parsed
+    once $file montecarlo
     if {[llength $args] != 4 || [lindex $args 0] ne "runs" || [lindex $args 2] ne "seed"} {
         bad $file "expected 'montecarlo runs N seed S'"
     }
@@ -102,7 +114,10 @@ proc usrail::spec::declare_montecarlo {file args} {
 # Bench conditions every template may use (supply, pulse, ramp); a row overrides some.
 proc usrail::spec::declare_conditions {file body} {
     variable parsed
-    if {[catch {dict size $body}]} { bad $file "conditions: not a list of name value pairs" }
+    once $file conditions
+    if {[catch {dict size $body}] || [llength [lsort -unique [dict keys $body]]] != [llength $body] / 2} {
+        bad $file "conditions: not a list of name value pairs, each name once"
+    }
     dict set parsed conditions $body
 }
 
@@ -149,6 +164,11 @@ proc usrail::spec::check_row {file id row state} {
         if {$key ni [concat $required $optional]} { bad $file "row $id: unknown key '$key'" }
     }
     if {[dict get $row kind] ni $kinds} { bad $file "row $id: kind must be one of $kinds" }
+    # a typo in the cell would drop the row from that cell's check and sign-off
+    set cell [dict get $row cell]
+    if {$cell ni [usrail::cell::known]} {
+        bad $file "row $id: cell '$cell' has no folder cells/$cell (known: [join [usrail::cell::known] {, }])"
+    }
     if {![dict exists $units [dict get $row unit]]} {
         bad $file "row $id: unknown unit '[dict get $row unit]' (known: [dict keys $units])"
     }
@@ -164,10 +184,29 @@ proc usrail::spec::check_row {file id row state} {
     foreach v [dict get $row views] {
         if {$v ni $views} { bad $file "row $id: unknown view '$v' (known: $views)" }
     }
-    if {[dict exists $row conditions] && [catch {dict size [dict get $row conditions]}]} {
-        bad $file "row $id: conditions must be name value pairs"
+    if {[dict exists $row conditions]} {
+        if {[catch {dict size [dict get $row conditions]}]} { bad $file "row $id: conditions must be name value pairs" }
+        foreach name [dict keys [dict get $row conditions]] {
+            if {![dict exists $state conditions $name]} {
+                bad $file "row $id: unknown condition '$name' (the spec's conditions: [join [dict keys [dict get $state conditions]] {, }])"
+            }
+        }
     }
+    check_bench $file $id $row
     return $row
+}
+
+# A simulated row's bench is a template of its cell that makes the row's measurement.
+proc usrail::spec::check_bench {file id row} {
+    set cell [dict get $row cell]
+    set bench [dict get $row bench]
+    set path [file join [usrail::cell::dir $cell] bench $bench.spice]
+    if {![file readable $path]} {
+        bad $file "row $id: cell $cell has no bench '$bench' (known: [join [usrail::cell::benches $cell] {, }])"
+    }
+    if {[catch {usrail::ngspice::measures $path} have] || [dict get $row measure] ni $have} {
+        bad $file "row $id: bench $bench does not measure '[dict get $row measure]' (its header: [expr {[catch {usrail::ngspice::measures $path} h] ? {none} : $h}])"
+    }
 }
 
 # A corner list may name corner sets; the result keeps the spec's corner order.

@@ -26,17 +26,36 @@ proc usrail::read_text {path} {
 }
 
 proc usrail::write_text {path text} {
-    file mkdir [file dirname $path]
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
+    writable [file dirname $path] {
+        file mkdir [file dirname $path]
+        set fd [open $path w]
+        puts -nonewline $fd $text
+        close $fd
+    }
 }
 
 # A fresh run folder: one run, one folder, nothing left from an earlier run.
 proc usrail::fresh_dir {path} {
-    file delete -force $path
-    file mkdir $path
+    writable $path {
+        file delete -force $path
+        file mkdir $path
+    }
     return $path
+}
+
+# Runs a script that writes under folder; a folder that cannot be written (read-only,
+# no such parent, a file in the way) is the user's to fix: one line, not a traceback.
+proc usrail::writable {folder script} {
+    try {
+        uplevel 1 $script
+    } trap {POSIX} {msg} {
+        fail "cannot write the build folder $folder: [string trim [lindex [split $msg :] end]] (set USRAIL_BUILD to a folder you can write)"
+    } on error {msg opts} {
+        if {[regexp {can't create directory|error deleting|couldn't open|error creating} $msg]} {
+            fail "cannot write the build folder $folder: [string trim [lindex [split $msg :] end]] (set USRAIL_BUILD to a folder you can write)"
+        }
+        return -options $opts $msg
+    }
 }
 
 # Runs go under build/ of the repository, or under $USRAIL_BUILD (tests use a scratch one).
@@ -49,8 +68,10 @@ proc usrail::build_dir {cell args} {
 # Every step leaves its figures in result.tcl of its run folder: a list of dicts
 # {row ID view VIEW corner CORNER value NUMBER note TEXT mc RUN}; check reads them all.
 # mc is the Monte Carlo run number, empty for a corner run.
-proc usrail::write_figures {dir figures} {
-    write_text [file join $dir result.tcl] [join $figures \n]\n
+# inputs: what the run read (lib/usrail/inputs.tcl); a figure without them is never judged.
+proc usrail::write_figures {dir figures {inputs {}}} {
+    set lines [lmap f $figures {dict merge $f [dict create inputs $inputs]}]
+    write_text [file join $dir result.tcl] [join $lines \n]\n
 }
 
 proc usrail::figure {row value args} {
@@ -60,7 +81,7 @@ proc usrail::figure {row value args} {
 
 proc usrail::read_figures {path} {
     return [lmap line [split [string trim [read_text $path]] \n] {
-        dict merge {view - corner - note "" mc ""} $line
+        dict merge {view - corner - note "" mc "" inputs {}} $line
     }]
 }
 

@@ -14,6 +14,9 @@ set num_threads=1
 * above about 3.8 V the 1.8 V devices' impact ionisation runs away and the transient
 * stalls: stop there, so a failing clamp reports a figure above the limit instead of hanging
 stop when v(vdd) > @stop_v@
+* a bound by count, not by time: a run that crawls on at ever smaller steps stops here
+* and is reported as unfinished (no figure)
+stop after @max_steps@
 * the early peak comes in the first nanosecond, before the chain drives the gate:
 * 10 ps steps (within 0.2 % of 2 ps in both views); the IR peak is at full current,
 * the end of the rise, so 15 ns holds both

@@ -10,6 +10,9 @@ Vdd  vdd 0 pwl(0 0 @step@ @vdd@)
 .control
 set num_threads=1
 * 5 ns steps: within 0.1 % of 0.5 ns steps on this microsecond figure
+* a bound by count, not by time: a run that crawls on at ever smaller steps stops here
+* and is reported as unfinished (no figure)
+stop after @max_steps@
 tran 5n 3u
 let vg_high = v(xdut.vg) gt @vg_on@
 meas tran t_on integ vg_high from=0 to=3u

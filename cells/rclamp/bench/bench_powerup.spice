@@ -10,6 +10,9 @@ Vdd  vdd 0 pwl(0 0 @ramp@ @vdd@)
 .control
 set num_threads=1
 * 5 ns steps: within 0.1 % of 1 ns steps on the peak of a microsecond ramp
+* a bound by count, not by time: a run that crawls on at ever smaller steps stops here
+* and is reported as unfinished (no figure)
+stop after @max_steps@
 tran 5n 3u
 let i_clamp = -i(vdd)
 meas tran i_peak max i_clamp

@@ -1,0 +1,3 @@
+* bench_leakage of the test cell demo: only its header is read (what it measures)
+* usrail measures: i_supply
+.end

@@ -1,0 +1,21 @@
+* decks case ontime_max.spice: the on-time measured as the gate's largest voltage, not as a time
+* bench_on_time -- how long the discharge gate stays on after a fast power edge
+* usrail measures: t_on
+* Stiff source: VDD stepped 0 -> 1.2 in 10n. The figure integrates the time
+* v(VG) > 0.6, so a clamp that never fires reads 0 instead of a failed measurement.
+.include setup.spice
+
+Xdut vdd 0 rclamp
+Vdd  vdd 0 pwl(0 0 10n 1.2)
+
+.control
+set num_threads=1
+* 5 ns steps: within 0.1 % of 0.5 ns steps on this microsecond figure
+* a bound by count, not by time: a run that crawls on at ever smaller steps stops here
+* and is reported as unfinished (no figure)
+stop after 200000
+tran 5n 3u
+let vg_high = v(xdut.vg) gt 0.6
+meas tran t_on max v(xdut.vg)
+.endc
+.end

@@ -14,10 +14,22 @@ Cells (one folder each, one sub-folder per view):
 | sram8t | 8x8 8T SRAM | specification rows only (UNMET) |
 
 ## Prerequisites
-ngspice 45, Magic 8.3, netgen 1.5, KLayout's Python module, tclsh 8.6 with tcllib, and the
-sky130A kit at `$PDK_ROOT/$PDK` (`PDK=sky130A`). `make setup` installs any missing tool by
-name from Debian (`ngspice magic netgen-lvs tcl tcllib`) and the klayout module from PyPI;
-both commands below run it first. Without the kit every command stops with `nokit: ...`.
+| needs | minimum, and why | on the machine image (`chip`) | `make setup` |
+|---|---|---|---|
+| ngspice | 45: the spec's figures were measured with it | 45, `/usr/local/bin` | checks; Debian has only 44.2 |
+| Magic | 8.3.411: the kit's `sky130A.tech` requires it | 8.3.629, `/usr/local/bin` | checks; no registry has it |
+| netgen | 1.5.300: LVS is judged from its `report.json`, fixed as late as 1.5.255 (netgen issue #78); tried with 1.5.321 only | 1.5.321, `/usr/local/bin` | checks; Debian's `netgen-lvs` is 1.5.133, under another name |
+| tclsh + tcllib | 8.6; json, fileutil, math::statistics, tcltest | 8.6.16, tcllib 2.0 | installs `tcl`, `tcllib` from Debian if missing |
+| KLayout (the program) | 0.28: the kit's own KLayout DRC and LVS decks, run by the layout checks' twins | 0.30.8, `/usr/local/bin` | checks |
+| KLayout's Python module | any (0.30 here) | in `$PYTHON_EXE` (0.30.12) | checks `$PYTHON_EXE` (refused without it); unset, and `python3` without it: `pip install klayout` into `build/venv`, never the system Python (PEP 668) |
+| sky130A kit | `$PDK_ROOT/$PDK`, `PDK=sky130A` | `/opt/pdk/sky130A` | checks; no registry has it |
+
+`make setup` (`scripts/setup.sh`; both commands below run it first) prints one line per
+tool: version and path. For each thing missing that no registry serves it prints one line,
+what and where it is expected, and exits 1; a missing kit is `nokit: ...`, and so is every
+usrail command without one. Nothing is done when all is present; `USRAIL_SETUP_DRY=1`
+shows what it would install. usrail runs KLayout with `$PYTHON_EXE`, else `build/venv`,
+else `python3`.
 
 ## The two commands
 ```
@@ -28,11 +40,27 @@ CI (`bash .ci/run`) runs `make test` (about 5 min on 8 cores), then prints
 `bin/usrail check`: the table and the UNMET list. `USRAIL_SIGNOFF=short make test` runs the
 sign-off test on CI's short corner set (`cornerset ci`) with 8 mismatch runs.
 
+## The tests
+`tests/all.tcl` runs every `tests/*.test` (`USRAIL_TESTS="spec report"` picks some):
+- unit tests that need no sign-off: the spec and its refusals (`spec`), the check and its
+  stale figures (`report`), every gate at its edge, one count or 1 % each side
+  (`edges`; the table in `tests/cases/EDGES.md`), the decks the tool writes held against
+  the spec field by field (`decks`), tool outputs (`parsers`), the fault catchers on real
+  Magic and netgen runs (`faults`), the ring check (`guardring`), the command line, the
+  set-up, interrupts and unwritable folders (`cli`, `setup`, `runs`);
+- the sign-off itself (`signoff`), with the stale cases run on scratch copies, then an
+  independent twin of every figure (`xcheck`: a second bench, formulated differently, at
+  one corner; `xcheck_layout`: KLayout's own decks against Magic and netgen);
+- `mutate`: `tests/mutate` applies each break of `tests/cases/mutate/breaks.txt` (a `<=`
+  made `<`, every corner at 27 C, `min` for `max`, the exit status ignored, ...) to a
+  scratch copy and runs the test files the break names: each must fail there, and pass on
+  an unbroken copy.
+
 ## usrail
 ```
 bin/usrail sim CELL [--view schematic|extracted] [--corners LIST] [--mc-runs N] [--jobs N]
-bin/usrail layout CELL [--fault NAME]
-bin/usrail drc|lvs|guardring CELL
+bin/usrail layout CELL [--fault NAME]    a fault goes to build/CELL/faults/NAME/layout
+bin/usrail drc|lvs|guardring CELL [--fault NAME]
 bin/usrail pex CELL [--corners LIST]     one RC extraction per extraction style in use
 bin/usrail wire CELL                     wiring resistance of the cell's `wire` figures
 bin/usrail faults CELL                   build every planted fault; each must break its own check
@@ -58,7 +86,25 @@ parsed for errors and failed `.meas`, a missing figure or a missing Monte Carlo 
 failure, netgen's report and JSON decide LVS, Magic prints the DRC count and the DRC
 style it ran (anything but drc(full) is refused: Magic keeps its old style when asked for
 an unknown one). ngspice's "gmin/source stepping failed" warnings are not failures when
-the analysis goes on to give its figures; a failed operating point or analysis is.
+the analysis goes on to give its figures; a failed operating point or analysis is. Every
+transient is bounded by a count, `stop after max_steps` accepted timepoints (the spec's
+condition, 20,000: 13x the longest bench's 1,511); a run stopped there gave no figure.
+
+Every figure knows where it came from. Each `result.tcl` line records fingerprints of
+what its run read: the cell parameters, the netlist (schematic or RC extraction), the
+layout sources and the GDS, the bench as rendered from the spec, the corner's definition
+and model text, a Monte Carlo part's seed, and the versions of the tools that ran
+(`lib/usrail/inputs.tcl`). `check` recomputes each from the sources as they are now; a
+figure whose inputs moved is never judged: its line is UNMET with `stale: WHAT changed`.
+So a resized clamp leaves every old corner stale until it is rerun, and a GDS edited by
+hand makes DRC, LVS, the ring, the area and the extracted figures stale. `layout --fault
+NAME` builds in the fault's own folder and never touches the good layout.
+
+Ctrl-C (or TERM, HUP) ends usrail and every ngspice, Magic, netgen and KLayout run it
+started: `bin/usrail` runs the Tcl tool in a process group of its own and ends the group.
+A build folder that cannot be written is a one-line reason. The tests write only under
+the build folder (a test that touches the repository fails the suite), and the runner
+prints its tally line even when it cannot start.
 
 Planted faults (`fault NAME CATCHER` in `cells/CELL/cell.tcl`) are built by the cell's own
 layout script with a switch, each in `build/CELL/faults/NAME/`. A fault counts as caught
@@ -77,7 +123,10 @@ A step exits non-zero with a one-line reason when DRC finds an error, LVS of the
 back does not match uniquely with sizes (property errors count) or has lost a port, a
 bench crashes or loses a figure, the extracted netlist does not simulate, the guard-ring
 check fails, or a planted fault is not caught. Unknown cells, corners, views, parameters
-and options, and malformed spec rows, are one-line errors too.
+and options are one-line errors too, and so is a spec that would mislead: a corner, row,
+corner set or condition declared twice, an unknown key, a row whose cell has no folder, a
+bench that does not exist or does not make the row's measurement, a row condition the
+spec does not define.
 
 ## Reading the check table
 One table per cell; one line per row and view; the 15 corners run left to right:
@@ -95,8 +144,9 @@ leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  28.64  ... 
   if that run passes; below the table, `mismatch ...` lines give mean, sigma and the worst
   run's number.
 - `margin` is the distance of the worst figure from the limit, as a fraction of the limit.
-- `status`: PASS, FAIL, UNMET (nothing measures it yet); stretch rows print in lower case
-  and gate nothing (`measured` where they set no limit).
+- `status`: PASS, FAIL, UNMET (nothing measures it yet, or its figures are stale); stretch
+  rows print in lower case and gate nothing (`measured` where they set no limit). A corner
+  whose only figure is stale prints `stale`.
 - `UNMET (N):` lists every binding row that is not PASS, across all cells: the one list of
   what is still owed. Until `released yes` is set in the spec, it does not fail `check`;
   after that any binding miss makes `check` exit 1.

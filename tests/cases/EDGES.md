@@ -1,0 +1,54 @@
+# Every gate at its edge
+
+| gate kind | just past: must fail | just inside (or at): must pass |
+|---|---|---|
+| `<=` row | `edges-rows-past` (500.5 nA on <= 500), `report-edge-le-past` | `edges-rows-inside` (499.5 and 500 nA), `edges-rows-at`, `report-edge-le-inside`, `report-edge-le-at` |
+| `>=` row | `edges-rows-past` (299.7 ns on >= 300), `report-edge-ge-past` | `edges-rows-inside` (300.3 and 300 ns), `edges-rows-at`, `report-edge-ge-inside` |
+| `==` row, count | `edges-rows-past` (drc_clean 1 on == 0), `report-edge-eq-past` | `edges-rows-inside` (0), `report-edge-eq-inside` |
+| `==` row, bool | `edges-rows-past` (lvs_match 0 on == 1), `report-edge-eq1-past` | `edges-rows-inside` (1) |
+| missing figure | `edges-missing-corner` (one corner absent: FAIL), `edges-missing-view` (a whole view absent: UNMET), `report-edge-missing`, `report-missing-1` | `edges-rows-inside` (every corner and view present) |
+| DRC count | `edges-drc-past` (m1width013: exactly 1 error) | `edges-drc-inside` (m1width014: 0 errors) |
+| LVS, devices | `edges-lvs-missing` (one device short), `edges-lvs-extra` (one device more) | `edges-lvs-match` |
+| LVS, W tolerance | `edges-lvs-w-past` (XMD 98.99 of 100 um) | `edges-lvs-w-inside` (99.01 of 100 um) |
+| ring check (LU.2) | `edges-ring-past` (lu_licon: 15.1 um), `guardring-lu-licon` | `edges-ring-inside` (lu_inside: 14.9 um), `guardring-lu-inside` |
+| factor-2 rule | `spec-bad-limit_factor2_01` (<= 2.01x), `spec-bad-limit_half_past` (>= 2.013x), `edges-factor2-limit_tight_past` (<= 2.02x tighter), `edges-factor2-limit_double_past` (>= 2.02x tighter) | `spec-factor2-1` (<= 2.0x), `spec-factor2-half` (>= 2.0x), `edges-factor2-tight-le`, `edges-factor2-tight-ge` |
+| catcher: DRC | `edges-catch-drc-past` (met1 gap 0.135 um) | `edges-catch-drc-inside` (0.14 um), `faults-drc-2` |
+| catcher: LVS | `edges-catch-lvs-past` (XMD 1.01 % narrow) | `edges-catch-lvs-inside` (0.99 %), `faults-lvs-2` (0.5 %) |
+| catcher: ring | `edges-catch-ring-past` (lu_licon) | `edges-catch-ring-inside` (lu_inside), `guardring-catcher-1` |
+| catcher: sim row `<=` | `edges-catch-sim-le-past` (3.6036 V), `faults-sim-2` (3.601 V) | `edges-catch-sim-le-inside` (3.5964 V, 3.6 V), `faults-sim-2` (3.599 V) |
+| catcher: sim row `>=` | `edges-catch-sim-ge-past` (299.7 ns), `faults-sim-4` (299.5 ns) | `edges-catch-sim-ge-inside` (300.3 ns, 300 ns), `faults-sim-4` (300.5 ns) |
+
+Tests named `edges-*` are in `tests/edges.test`, `report-*` in `tests/report.test`, `spec-*`
+in `tests/spec.test`, `faults-*` in `tests/faults.test`, `guardring-*` in
+`tests/guardring.test`. Run them with
+`USRAIL_TESTS="edges report spec faults guardring" tclsh tests/all.tcl`.
+
+## What "just" means for each gate
+
+- Rows (`<=`, `>=`): within 0.1 % of the limit on either side, and exactly at it. The
+  figures are committed files (`tests/cases/report/edges_*.tcl`, SI units) judged by
+  `usrail::report::judge_cell` with `tests/cases/spec/edges.spec`.
+- `==` rows, DRC count, LVS devices: one count away.
+- LVS W: the kit's netgen setup gives MOS W a tolerance of 0.01. Measured with these
+  netlists: a total W of 99.01 um against 100 passes, 99.00 fails; 101.00 passes,
+  101.01 fails (netgen compares the difference with the mean of the two). The cases are
+  0.99 % and 1.01 % narrow.
+- DRC spacing (the DRC catcher): a layout cannot step finer than the 5 nm grid, so just
+  past met1.2's 0.14 um is 0.135 um, one grid unit (`tests/cases/magic/layouts/README`).
+- Ring check: n-diffusion 14.9 and 15.1 um from the ring's nearest licon, 0.67 % either
+  side of LU.2's 15 um; the tests also assert the distance the check reports is within
+  1 % of the limit.
+- Factor-2 rule: the limit at exactly 2x the brief (either way) loads; at 2.01x to 2.02x
+  it is refused.
+
+## Found on the way
+
+A figure exactly at its limit failed when the row's unit was not the SI unit: 3e-7 s
+divided into ns is 299.99999999999994, which fails `>= 300 ns` (and 1.7e-6 A in uA is
+1.7000000000000002, which fails `<= 1.7 uA`). `usrail::report::in_unit` now rounds the
+quotient to 12 significant digits (ngspice prints 6); `edges-rows-at`,
+`edges-rows-inside` and `edges-catch-sim-ge-inside` fail without it.
+
+Magic counts a lone 0.13 um metal1 bar as 1 error but `drc listall why` names nothing
+for it: the error strip lies outside the cell's bounding box. The count gate is right;
+the fault catcher, which reads the error boxes, would see no box there.

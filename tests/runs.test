@@ -60,3 +60,17 @@ test runs-tally-empty {a run that selects no test file fails: zero passed is not
     regsub {\n?child process exited abnormally$} $out {} out
     list $code [lindex [split [string trim $out] \n] end]
 } -result {1 {0 passed, 0 failed}}
+
+# The sign-off's profile: CPU read from the kernel's account of finished children.
+test runs-profile {a step's CPU is its children's, counted once they finish; runs and model loads are counted} -body {
+    set usrail::profile::steps {}
+    usrail::profile::step burn {
+        exec sh -c {i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done}
+        usrail::profile::run_started {ngspice -b bench.spice} 5
+        usrail::profile::run_started {magic -dnull}
+    }
+    set r [dict get $usrail::profile::steps burn]
+    set lines [split [string trim [usrail::profile::table]] \n]
+    list [expr {[dict get $r cpu] > 0.05}] [expr {[dict get $r cpu] <= [dict get $r wall] + 0.05}] \
+        [dict get $r runs] [dict get $r loads] [lindex $lines 0] [lindex [lindex $lines end] 0]
+} -result {1 1 2 5 {step   runs  model loads  CPU s  wall s  CPU/wall} total}

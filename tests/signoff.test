@@ -323,3 +323,45 @@ test stale-fault-layout {a fault layout leaves the good one alone; its GDS put i
     list $code1 $kept [regexp -line {^drc_clean\s.*PASS$} $out2] $code3 $stale \
         [regexp {rail_peak_v \(extracted\)\s+\[rclamp\]\s+UNMET: stale: gds changed} $out3]
 } -result {0 1 1 0 {1 1 1 1 1} 1}
+
+# The runs of a Monte Carlo loop (parts of 5 runs, `reset` between runs, one seed per part)
+# against 40 separately seeded processes of one run each: the same population, so mean and
+# sigma agree within sampling error (means within 3 standard errors; the sigma ratio inside
+# 0.6..1.67, wider than the 99 % range of an F ratio at 39/39 degrees of freedom).
+test mc-stats-1 {a looped Monte Carlo draws the same population as separately seeded processes} -body {
+    set spec [usrail::spec::load]
+    set info [usrail::cell::load rclamp]
+    set base [scratch test_scratch mc_stats]
+    set netlist [usrail::cell::schematic $info [file join $base netlist]]
+    set corner [usrail::spec::corner $spec ff85]
+    set args [list rclamp bench_leakage [dict get $spec conditions] schematic ff85 $corner $netlist {leak_standby i_supply}]
+    set looped {}
+    set alone {}
+    foreach mc [usrail::flow::mc_chunks 40 11] {
+        lappend looped [usrail::ngspice::prepare [file join $base loop part[dict get $mc part]] {*}$args $mc]
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        lappend alone [usrail::ngspice::prepare [file join $base alone run$i] {*}$args \
+            [dict create runs 1 seed [expr {5000 + 7 * $i}] first 1 part 0]]
+    }
+    usrail::jobs::run_all [concat $looped $alone] [usrail::core_count]
+    set values {}
+    foreach {name jobs} [list looped $looped alone $alone] {
+        set v {}
+        foreach job $jobs {
+            set r [usrail::ngspice::parse_mc [usrail::read_text [file join [dict get $job dir] run.out]] \
+                i_supply [dict get $job mc runs]]
+            if {[llength [dict get $r problems]]} { error [dict get $r problems] }
+            lappend v {*}[lmap x [dict get $r runs] {dict get $x i_supply}]
+        }
+        dict set values $name $v
+    }
+    set a [dict get $values looped]
+    set b [dict get $values alone]
+    set ma [math::statistics::mean $a]; set sa [math::statistics::stdev $a]
+    set mb [math::statistics::mean $b]; set sb [math::statistics::stdev $b]
+    set se [expr {sqrt(($sa * $sa + $sb * $sb) / 40.0)}]
+    list [llength $a] [llength $b] [llength [lsort -unique $a]] \
+        [expr {abs($ma - $mb) < 3 * $se ? "means agree" : "means differ: $ma vs $mb (se $se)"}] \
+        [expr {$sa / $sb > 0.6 && $sa / $sb < 1.67 ? "sigmas agree" : "sigmas differ: $sa vs $sb"}]
+} -result {40 40 40 {means agree} {sigmas agree}}

@@ -150,7 +150,20 @@ proc usrail::flow::same {path corner} {
 
 # Runs the jobs and writes each run's figures; returns the failures, one line each.
 proc usrail::flow::run_sims {jobs njobs} {
-    return [collect_sims $jobs [usrail::jobs::run_all $jobs $njobs]]
+    return [collect_sims $jobs [usrail::jobs::run_all [longest_first $jobs] $njobs]]
+}
+
+# The longest runs start first (lsort is stable: the plan's order otherwise), so the last
+# to finish is a short one and the cores stay busy to the end: a Monte Carlo part of N
+# transients before a single transient, a transient before an operating point. The cost
+# is only an estimate for the order; every run still runs, in its own folder.
+proc usrail::flow::longest_first {jobs} {
+    set costed [lmap job $jobs {
+        set text [usrail::read_text [file join [dict get $job dir] bench.spice]]
+        set runs [expr {[llength [dict get $job mc]] ? [dict get $job mc runs] : 1}]
+        list [expr {$runs * ([regexp -line {^\s*tran\s} $text] ? 10 : 1)}] $job
+    }]
+    return [lmap c [lsort -integer -decreasing -index 0 $costed] {lindex $c 1}]
 }
 
 proc usrail::flow::collect_sims {jobs codes} {
@@ -442,18 +455,24 @@ proc usrail::flow::cmd_check {spec cells} {
 
 # The whole sign-off of a cell, in order; --corners cuts the corners (CI's short set),
 # --mc-runs the mismatch runs.
+# Ends with where the time went, step by step (also in build/CELL/profile.txt).
 proc usrail::flow::cmd_signoff {spec info opts} {
     set cell [dict get $info name]
     usrail::fresh_dir [usrail::build_dir $cell]
-    cmd_layout $spec $info [dict merge $opts {fault none}]
+    set fault_free [dict merge $opts {fault none}]
+    usrail::profile::step layout { cmd_layout $spec $info $fault_free }
     foreach step {drc lvs guardring} {
-        cmd_$step $spec $info $opts
+        usrail::profile::step $step { cmd_$step $spec $info $fault_free }
     }
-    cmd_sim $spec $info [dict merge $opts {view schematic}]
-    cmd_pex $spec $info $opts
-    if {[dict size [dict get $info wires]]} { cmd_wire $spec $info $opts }
-    cmd_sim $spec $info [dict merge $opts {view extracted}]
-    cmd_faults $spec $info $opts
+    usrail::profile::step "sim schematic" { cmd_sim $spec $info [dict merge $opts {view schematic}] }
+    usrail::profile::step pex { cmd_pex $spec $info $opts }
+    if {[dict size [dict get $info wires]]} { usrail::profile::step wire { cmd_wire $spec $info $opts } }
+    usrail::profile::step "sim extracted" { cmd_sim $spec $info [dict merge $opts {view extracted}] }
+    usrail::profile::step faults { cmd_faults $spec $info $opts }
     usrail::say ""
-    return [cmd_check $spec [list $cell]]
+    set code [cmd_check $spec [list $cell]]
+    set table [usrail::profile::table]
+    usrail::write_text [usrail::build_dir $cell profile.txt] $table
+    usrail::say "\nprofile of the sign-off ([dict get $opts jobs] jobs at a time):\n[string trimright $table]"
+    return $code
 }

@@ -33,6 +33,8 @@ proc usrail::jobs::start {job} {
         usrail::fail "cannot start [lindex [dict get $job cmd] 0] in $dir: $msg"
     }
     cd $here
+    set mc [expr {[dict exists $job mc] && [llength [dict get $job mc]] ? [dict get $job mc runs] : 0}]
+    usrail::profile::run_started [dict get $job cmd] $mc
     set out [open [file join $dir run.out] w]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list usrail::jobs::drain $pipe $out [dict get $job name]]

@@ -6,7 +6,7 @@ namespace eval usrail {
     variable libdir [file join $root lib usrail]
 }
 
-foreach part {util kit spec corner cell jobs ngspice magic netgen guardring wire inputs report faults flow} {
+foreach part {util kit spec corner cell jobs ngspice magic netgen guardring wire inputs report faults profile flow} {
     source [file join $usrail::libdir $part.tcl]
 }
 

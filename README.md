@@ -128,6 +128,45 @@ corner set or condition declared twice, an unknown key, a row whose cell has no 
 bench that does not exist or does not make the row's measurement, a row condition the
 spec does not define.
 
+## Where the time goes
+`usrail signoff` ends with a profile (also `build/CELL/profile.txt`): per step the tool
+runs it started, the ngspice model loads among them (one per process, one more per
+`reset` of a Monte Carlo loop), the CPU those runs used (the kernel's account of
+finished children) and the wall time. The full rclamp sign-off, 8 jobs at a time:
+
+```
+step           runs  model loads  CPU s   wall s  CPU/wall
+layout         1     0            1.0     1.1     0.97
+drc            1     0            1.2     1.2     0.99
+lvs            2     0            15.7    15.8    0.99
+guardring      1     0            1.2     1.2     0.95
+sim schematic  95    223          38.5    5.1     7.51
+pex            3     0            4.7     1.7     2.75
+wire           2     2            0.1     0.2     0.3
+sim extracted  95    223          2608.8  357.1   7.3
+faults         39    18           92.2    40.9    2.25
+total          239   466          2763.4  424.5   6.51
+```
+The extracted view's transients are the sign-off: 94 % of its CPU. A model load costs
+0.2 s on the schematic (the kit's section text is included directly, see above) and
+1.6 s on the extracted netlist (netlist reading and subcircuit expansion), against runs of
+0.3 s and 12-24 s: the extracted transient is spent in the simulator itself (ngspice's
+`rusage` on the on-time bench: 5,190 equations, 1,414 iterations, 5.5 s of matrix
+factoring and 3.1 s of device loading out of 11.7 s). Composing the benches of a corner
+into one deck was measured, not built: the two ESD runs of ss85 in one deck, the rail
+capacitance changed by `alter`, gave the same figures (2.694258 and 2.682307 V) in 73.2 s
+of CPU against 75.2 s as two processes, a 2.7 % saving; over the sign-off, one process
+per corner would save about 33 extracted loads, 2 % of its CPU, and would serialise each
+corner's benches (and, for Monte Carlo in one process per corner, 40 runs of 9-10 s each:
+over 6 minutes of wall time on one core). The runs start longest first (Monte Carlo parts,
+then transients, then operating points), so the cores stay busy to the end.
+
+Bounds are counts: every transient stops after `max_steps` accepted timepoints and is then
+reported as unfinished; the ESD bench's runaway guard stops at 3.9 V and reports a lower
+bound; ngspice's own iteration limits (100 per operating point, 10 per time point, then
+its gmin and source stepping) end a non-converging operating point, which is reported as
+failed. Magic, netgen and KLayout runs have no count bound of their own.
+
 ## Reading the check table
 One table per cell; one line per row and view; the 15 corners run left to right:
 

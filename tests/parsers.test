@@ -184,3 +184,45 @@ test ngspice-exitcode {a run that printed its figures but exited non-zero fails}
     set job [dict create name demo/run dir $dir feeds {leak_standby leak_standby} mc {} view schematic corner tt27 inputs {}]
     list [usrail::flow::collect_sims [list $job] {demo/run 1}] [usrail::flow::collect_sims [list $job] {demo/run 0}]
 } -result {{{demo/run: ngspice exit code 1}} {}}
+
+# ---- the margin searches and the release bench (issue 9, part 2): real ngspice 45
+# outputs (tests/cases/ngspice/README). A search stops at its first failure and gives the
+# last value that passed; when none passed its figure says so and fails its target.
+proc search_judged {id output} {
+    set spec [usrail::spec::load]
+    set row [dict get $spec rows $id]
+    set m [dict get $row measure]
+    set r [usrail::ngspice::parse [case_text ngspice $output] $m]
+    set f [usrail::figure $id [dict get $r figures $m] view schematic corner ss85 note [usrail::ngspice::figure_note $r $m]]
+    set j [usrail::report::judge_fresh $row [list $f] {ss85}]
+    return [list [dict get $r problems] [dict get $r figures $m] [usrail::report::marker $f] [dict get $j status]]
+}
+
+test search-stopped {an amplitude search stopped by its guard at 3 A: 2.5 A, the stop the search's own failure, not a lower bound} -body {
+    set r [usrail::ngspice::parse [case_text ngspice search_pulse_stopped.out] i_pulse_max]
+    list {*}[search_judged pulse_max_i search_pulse_stopped.out] [dict get $r note] [usrail::ngspice::figure_note $r i_pulse_max]
+} -result {{} 2.500000e+00 {} pass {stopped by runaway guard: lower bound} {the next amplitude of the list failed}}
+
+test search-none-ramp {no ramp of the list passes, not even the slowest (1 us): the slowest, marked a lower bound, fails the <= target} -body {
+    search_judged ramp_fast_t search_ramp_none.out
+} -result {{} 1.000000e-06 * fail}
+
+test search-none-pulse {no amplitude of the list passes, not even the smallest: 0, failing the >= target} -body {
+    search_judged pulse_max_i search_pulse_none.out
+} -result {{} 0.000000e+00 {} fail}
+
+test search-none-cap {no added capacitance of the list passes, not even the smallest: 0, failing the >= target} -body {
+    search_judged b_cap_margin search_cap_none.out
+} -result {{} 0.000000e+00 {} fail}
+
+test release-latched {a clamp latched on after the pulse: its release current fails, its brown-out is a lower bound (the run ended with the rail still low) and fails} -body {
+    set r [usrail::ngspice::parse [case_text ngspice release_latched.out] {i_release t_brownout}]
+    list [dict get $r problems] [usrail::ngspice::figure_note $r i_release] \
+        [string match "lower bound:*" [usrail::ngspice::figure_note $r t_brownout]] \
+        [lrange [search_judged release_i release_latched.out] 2 3] [lrange [search_judged brownout_t release_latched.out] 2 3]
+} -result {{} {} 1 {{} fail} {* fail}}
+
+test search-note-not-a-problem {a bench's note naming a failed value is the figure's note, never a problem line} -body {
+    set r [usrail::ngspice::parse "usrail note x: the next value failed\nx = 2\n" x]
+    list [dict get $r problems] [dict get $r notes]
+} -result {{} {x {the next value failed}}}

@@ -214,3 +214,15 @@ test report-stale-4 {a stale stretch line reads "stale" and gates nothing} -body
     set row [dict create kind stretch limit {<= 1} unit V]
     dict get [usrail::report::judge $row {} {} [list [dict merge [usrail::figure v 0.5] {stale bench}]]] status
 } -result stale
+
+test report-lower-bound-1 {a lower bound under a <= limit fails: the true figure is higher} -body {
+    set row [dict create kind binding limit {<= 3.6} unit V]
+    set figs [list [usrail::figure v 2.7 corner c1] [usrail::figure v 3.0 corner c2 note {stopped by runaway guard: lower bound}]]
+    set j [usrail::report::judge $row $figs {c1 c2}]
+    list [dict get $j status] [dict get $j why]
+} -result {FAIL {only a lower bound, 3 V, at c2/-: the true figure is higher}}
+
+test report-lower-bound-2 {a lower bound over a >= limit passes: the true figure is higher still} -body {
+    set row [dict create kind binding limit {>= 2} unit A]
+    dict get [usrail::report::judge $row [list [usrail::figure i 3 corner c1 note {lower bound: every amplitude passed}]] {c1}] status
+} -result PASS

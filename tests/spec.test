@@ -6,7 +6,8 @@ test spec-project-1 {the project spec parses and holds every row of the brief} -
 } -result [lsort {leak_standby rail_peak_v rail_peak_v_10pf powerup_peak_i on_time_ss area_total
     wire_r_vdd wire_r_vss beh_match_leak
     beh_match_vpeak sram_bit_exact sram_trim_found sram_trim_mc_stable sram_read_margin
-    sram_retention_v sram_trim_range drc_clean lvs_match guard_ring pex_meets faults_missed}]
+    sram_retention_v sram_trim_range drc_clean lvs_match guard_ring pex_meets faults_missed
+    release_i brownout_t glitch_i glitch_on_t ramp_fast_t pulse_max_i b_cap_vss b_cap_margin}]
 
 test spec-project-2 {the brief's limits are in force, unit by unit} -body {
     set spec [usrail::spec::load]

@@ -196,9 +196,12 @@ proc usrail::flow::collect_sims {jobs codes} {
             usrail::say "  $name: mismatch runs [dict get $mc first] to $i"
         } else {
             foreach {row m} $feeds {
-                lappend figures [usrail::figure $row [dict get $r figures $m] {*}$base note [dict get $r note]]
+                lappend figures [usrail::figure $row [dict get $r figures $m] {*}$base note [usrail::ngspice::figure_note $r $m]]
             }
-            usrail::say "  $name: [join [lmap {m v} [dict get $r figures] {string cat "$m = $v"}] {, }] [dict get $r note]"
+            set shown [lmap {m v} [dict get $r figures] {
+                string cat "$m = $v" [expr {[dict exists $r notes $m] ? " ([dict get $r notes $m])" : ""}]
+            }]
+            usrail::say "  $name: [join $shown {, }] [dict get $r note]"
         }
         usrail::write_figures [dict get $job dir] $figures [dict get $job inputs]
     }

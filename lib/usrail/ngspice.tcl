@@ -92,12 +92,18 @@ proc usrail::ngspice::is_problem {line} {
     return [regexp -nocase {^\s*error\M|\mfailed\M|fatal|aborted|interrupted|timestep too small|iteration limit} $line]
 }
 
-# Figures from one finished run: {figures {MEASURE VALUE} problems {..} note TEXT}.
+# Figures from one finished run: {figures {MEASURE VALUE} problems {..} note TEXT
+# notes {MEASURE TEXT}}.
 # A crash, an ngspice error, a failed .meas or a missing figure is a problem naming the
 # run; ngspice's own exit code is not trusted.
+# A bench may say what one figure is, on a line "usrail note MEASURE: TEXT" (a search
+# that found no passing value, a duration still running at the end of the run, a run
+# stopped by its guard where the stop is the search's own failure): that note is the
+# figure's, in place of the run's; "lower bound" in it marks the figure '*'.
 proc usrail::ngspice::parse {output wanted} {
     set problems {}
     set figures {}
+    set notes {}
     set note ""
     set recovered 0
     set optran 0
@@ -112,6 +118,11 @@ proc usrail::ngspice::parse {output wanted} {
     foreach line [split $output \n] {
         if {[string match "*Transient op finished successfully*" $line]} { set optran 1 }
         if {$guard && [regexp {^\s*tran simulation interrupted\s*$} $line]} { continue }
+        if {[regexp {^\s*usrail note ([A-Za-z_][A-Za-z0-9_]*):\s*(.*?)\s*$} $line -> name text]} {
+            # a bench's word on its figure, never a problem line
+            if {$name in $wanted} { dict set notes $name $text }
+            continue
+        }
         if {[is_problem $line]} { lappend problems [string trim $line] }
         if {[is_recovered $line]} { incr recovered }
         if {[regexp {condition met:\s*stop\s+when} $line]} {
@@ -128,7 +139,13 @@ proc usrail::ngspice::parse {output wanted} {
         set how [expr {$optran ? "by ngspice's transient operating point" : "by a later method"}]
         set note [string trim "$note; operating point found $how after $recovered stepping warning(s)" "; "]
     }
-    return [dict create figures $figures problems $problems note $note]
+    return [dict create figures $figures problems $problems note $note notes $notes]
+}
+
+# The note of one figure of a parsed run: its own, else the run's.
+proc usrail::ngspice::figure_note {parsed measure} {
+    if {[dict exists $parsed notes $measure]} { return [dict get $parsed notes $measure] }
+    return [dict get $parsed note]
 }
 
 # A Monte Carlo run's output, split at its run marks: {runs {{figures..} ..} problems {..}}.

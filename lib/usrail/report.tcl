@@ -119,6 +119,16 @@ proc usrail::report::judge_fresh {row figs expected} {
     set w [worst $limit $figs]
     set ok [within $limit [in_unit $row [dict get $w value]]]
     set why [expr {$ok ? "" : "worst [show [dict get $w value] [dict get $row unit]] [dict get $row unit] at [dict get $w corner]/[dict get $w view] misses [show_limit $limit [dict get $row unit]]"}]
+    # a lower bound (a run stopped by its guard) under a <= limit proves nothing: the
+    # true figure is higher, by how much the run did not see
+    if {$ok && [lindex $limit 0] eq "<="} {
+        set bounds [lmap f $figs {expr {[marker $f] ne "" ? $f : [continue]}}]
+        if {[llength $bounds]} {
+            set b [lindex $bounds 0]
+            set ok 0
+            set why "only a lower bound, [show [dict get $b value] [dict get $row unit]] [dict get $row unit], at [dict get $b corner]/[dict get $b view]: the true figure is higher"
+        }
+    }
     if {[llength $missing]} {
         set ok 0
         set why "no figure at [join $missing {, }]"

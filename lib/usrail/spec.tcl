@@ -8,7 +8,8 @@ namespace eval usrail::spec {
     variable steps   {layout drc lvs guardring pex faults wire none}
     variable views   {schematic extracted}
     variable units   {V 1 mV 1e-3 A 1 mA 1e-3 uA 1e-6 nA 1e-9 pA 1e-12
-                      s 1 us 1e-6 ns 1e-9 mm2 1 um2 1e-6 % 1 count 1 bool 1 Ohm 1 mOhm 1e-3}
+                      s 1 us 1e-6 ns 1e-9 mm2 1 um2 1e-6 % 1 count 1 bool 1 Ohm 1 mOhm 1e-3
+                      pF 1e-12 fF 1e-15}
     variable required {text cell brief limit unit kind bench}
     variable optional {reason measure corners views conditions mismatch}
     # corner keys: the kit's FET section, its R/C set (the kit's ll hh hl lh naming:

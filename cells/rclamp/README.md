@@ -121,6 +121,69 @@ carries under a third of it.
 | bench_powerup | powerup_peak_i | VDD 0 -> @vdd@ in @ramp@ (1 us), peak supply current |
 | bench_on_time | on_time_ss | VDD 0 -> @vdd@ in @step@ (10 ns), time v(VG) > @vg_on@ (0.6 V) |
 
+| bench_release | release_i, brownout_t | powered: @vdd@ behind @rsup@ (10 Ohm), the 1 A pulse on top; clamp current @release_t@ (2 us) after the peak; time below @brown_v@ (1.0 V); guard @stop_v@ |
+| bench_glitch | glitch_i, glitch_on_t | stiff @vdd@ with a @glitch_v@ (0.3 V) triangle @glitch_w@ (5 ns) wide; peak current, time v(VG) > 0.6 V |
+| bench_ramp_search | ramp_fast_t | ramps of @ramp_list@ slowest first, one deck, `alter`, stop at the first peak >= @powerup_imax@ (1 mA) |
+| bench_pulse_search | pulse_max_i | unpowered, amplitudes of @amp_list@ smallest first, one deck, stop when v(vdd) > @vrail_max@ (3.6 V) within @pulse_win@ (1 us) |
+| bench_bcap | b_cap_vss | B held at 1.2 V with ac 1 at @cap_f@ (10 MHz); C = Im(-(i(Vb) + i(Vdd))) / (2 pi f) |
+| bench_bcap_margin | b_cap_margin | bench_powerup's 1 us ramp with a capacitor xdut.b to ground, values of @cap_list@ smallest first, stop at the first peak >= 1 mA |
+
+### Margins (issue 9, part 2: stretch rows, all 15 corners, both views)
+Each figure gates nothing; where the brief sets no figure the row carries a design target
+and its reason (`spec/usrail.spec`). A search runs inside one ngspice deck (a `while`
+loop, the stimulus changed by `alter`), slowest ramp or smallest value first, and stops
+at the first failure; its figure is the last value that passed. A bench may qualify one
+figure with a line `usrail note MEASURE: TEXT` (lib/usrail/ngspice.tcl); "lower bound" in
+it marks the figure `*`.
+A search starts at its row's target (spec conditions `ramp_from` 200n, `amp_from` 2,
+`cap_from` 50f) rather than at the list's start: from there it goes on down the list
+(faster ramps, larger values) to the first failure, or, if the start itself fails, back
+up it (slower ramps, smaller values) to the first pass. The figure is the one the full
+list gives, because the peak current and the rail's peak rise with the ramp's speed, the
+amplitude and B's load; only the runs on the passing side before the decision are saved.
+Step limits, each measured against the finer one it replaced on the extracted view at
+ssm40 and sf85 (and on the schematic at all 15 corners, figures unchanged): ramps at a
+hundredth of the ramp (peaks within 0.05 %), the capacitance search at 10 ns (within
+0.2 %), the glitch at 10 ns (figures equal). Kept, with the reason in the bench: the
+amplitude search's 1 ns (2 ns moved ss85's figure from 2.5 to 3 A), its 1 us window
+(the clamp lets go inside it), the capacitance search's 1.5x the ramp (a false trigger
+still grows after 1.2x), and the release bench's 5 ns (10 ns sent the extracted ssm40 run
+into its runaway guard at 205 ns).
+
+- **release_i** (target <= 500 nA, the standby limit): the current the clamp cell draws
+  2 us after the peak of the 1 A pulse on the powered rail (supply 1.2 V behind 10 Ohm):
+  the supply's current plus the pulse's own 1.6 uA tail, which flows into the cell. Today
+  the clamp latches on: the chain, supplied by the rail it holds down, keeps VG at the rail
+  (0.86 V at ssm40, schematic) for as long as the supply lasts: 34-67 mA in the schematic
+  (worst 66.7 mA @sf27), 52.5 mA extracted at ssm40.
+- **brownout_t** (target <= 200 ns, the pulse's own length): integral of v(VDD) < 1.0 V over
+  the run (to 4.01 us). A rail still low at the run's end gives a lower bound `*`; a run
+  stopped by the 3.9 V guard gives the time until the stop, also `*` (then release_i is
+  the current at the stop, marked, failing its target). Today 2.96-3.92 us schematic
+  (latched at 12 of 15 corners, worst 3.92 us* @sf27); extracted ssm40 3.85 us*.
+- **glitch_i** (target <= 1 mA) and **glitch_on_t** (target <= 5 ns): a 0.3 V triangle, 5 ns
+  at its base, on a stiff 1.2 V rail. The current is all capacitive (C dV/dt of the
+  cell): 0.098-0.128 mA schematic (worst @fs85), 0.231 mA extracted at ssm40; the gate never
+  reaches 0.6 V: 0 ns.
+- **ramp_fast_t** (target <= 200 ns): the fastest ramp of 1u 500n 200n 100n 50n 20n 10n
+  keeping the peak under 1 mA; if even 1 us fails, 1 us marked as a lower bound (the
+  fastest safe ramp is slower still), never a fast, passing figure. Schematic 100-500 ns
+  (worst 500 ns at the ff, sf, fs85, tt corners); extracted ssm40 100 ns.
+- **pulse_max_i** (target >= 2 A, the issue's aim): the largest amplitude of 1 1.5 2 2.5 3 A
+  keeping the unpowered rail under 3.6 V for 1 us; the guard at 3.6 V is the failure
+  itself (below the devices' runaway). 0 if even 1 A fails; the largest listed, marked a
+  lower bound, if all pass. Schematic: 3 A* at 14 corners, 2.5 A at ss85 (3 A reaches
+  3.61 V at 10 ns); extracted ssm40 2.0 A (2.5 A passes 3.6 V).
+- **b_cap_vss** (no limit): B's capacitance to VSS at the standby point, devices and
+  wiring (XN2's drain, XN3's gate, the extracted wiring): 35.9-37.2 fF schematic, 58.7 fF extracted at ssm40 (hrlc); the
+  extraction's own capacitors from B to VSS sum to 23.5 fF (nom), 34.2 fF (hrhc), 18.9 fF
+  (hrlc). ngspice lets a top-level element reach `xdut.b`: the listing shows the source's
+  and the devices' node as the same `xdut.b`, and the margin search's current rises with
+  the capacitor added there.
+- **b_cap_margin** (target >= 50 fF): the largest capacitor of 10f 20f 50f 100f 200f 500f 1p
+  2p added from xdut.b to ground that keeps the 1 us power-up under 1 mA; 0 if even 10 fF
+  fails. Schematic 100 fF at 85 C, 200 fF elsewhere; extracted ssm40 200 fF.
+
 ### Twins of the figures (`bench/twin/`, `tests/xcheck.test`)
 Every simulated or computed figure of the table is measured a second time, formulated
 differently, at one corner (the row's worst on the extracted view when written; CI's

@@ -17,6 +17,10 @@ param discharge_w  2000
 param discharge_wf 5
 param discharge_l  0.18
 param discharge_nf [expr {int(round([param discharge_w] / double([param discharge_wf])))}]
+param fast_w  80
+param fast_wf 5
+param fast_l  0.25
+param fast_nf [expr {int(round([param fast_w] / double([param fast_wf])))}]
 
 # Planted faults, each built by the layout script's switch and caught only by its own
 # check, for the reason given (see lib/usrail/flow.tcl, "planted faults").

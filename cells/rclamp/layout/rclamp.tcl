@@ -1,7 +1,8 @@
 # rclamp.tcl -- Magic layout generator for the RC-triggered rail clamp `rclamp`.
 #
 # Sourced by the usrail wrapper inside a batch Magic session on the sky130A kit.
-# The wrapper has set ::layout_param (discharge_w, discharge_nf, discharge_l, fault);
+# The wrapper has set ::layout_param (discharge_w, discharge_nf, discharge_l, fast_wf,
+# fast_nf, fast_l, fault);
 # this script draws `rclamp` in memory and leaves it as the edit cell.  The wrapper
 # writes and extracts it, so nothing here writes a file or quits.  Geometry helpers and
 # every design-rule number come from lib/layout (`package require layout`).
@@ -11,7 +12,8 @@
 #   VSS2 rail (m1+m2)
 #   nfet row: XN1 XN2 XN3 XR (each in its generator p-tap ring)
 #   channel: metal2 signal tracks, metal3 VX track
-#   pfet row: XP1 XP2 XP3 (merged n-well, n-tap rings on VDD), XCB right of XP3
+#   pfet row: XP1 XP2 XP3 (merged n-well, n-tap rings on VDD), XCB right of XP3,
+#     XPF (the fast path, VX -> VG) right of XCB, its drains tied to XP3's on metal2
 #   VDD rail (m1+m2) for the logic
 #   discharge block, the 1 A path:
 #     VDD rail (m1..m5) | p-tap ring around finger rows | VSS rail (m1..m5)
@@ -435,6 +437,14 @@ proc rclamp::make_logic {} {
     dict set i rt [expr {[lindex $r 3] - $hc}]
     dict set i rr [expr {[lindex $r 2] - $hc}]
     dict set d XP3 [dict merge $i [dict create cell $c]]
+    # XPF, the fast path: fast_nf fingers of fast_wf um, drawn as XP3 is.
+    set nf [param fast_nf]
+    set c [make sky130_fd_pr__pfet_01v8 w [param fast_wf] l [param fast_l] nf $nf guard 1 viagb 100]
+    set i [fingers_info $c pdc $nf]
+    set r [probe $c nsc]
+    dict set i rb [expr {[lindex $r 1] + $hc}]
+    dict set i rt [expr {[lindex $r 3] - $hc}]
+    dict set d XPF [dict merge $i [dict create cell $c]]
     # Resistor: head contacts measured in the upper half, drawn rotated later.
     set c [make sky130_fd_pr__res_xhigh_po_0p35 l 13.6 guard 1 viagl 100 viagr 100]
     set b [cellbox $c]
@@ -561,8 +571,8 @@ proc rclamp::plan_y {dev g blk} {
     # Pfet rings sit 0.45 um above the VDD rail on narrow ties: metal1 wider than
     # 3 um needs met1.3b to other metal1, which XP3's bottom gate bus would lack.
     set ch 0
-    foreach k {1 2 3} {
-        set i [set P$k]
+    foreach k {1 2 3 F} {
+        set i [dict get $dev XP$k]
         set y [expr {[dict get $g vdd_top] + 0.45 - [dict get $i rb]}]
         dict set g py$k $y
         set ch [expr {max($ch, $y + [lindex [dict get $i bb] 3])}]
@@ -590,6 +600,10 @@ proc rclamp::plan_y {dev g blk} {
     if {[dict get $g cby] + [lindex [dict get $CB cm] 3] > $y_lo - 0.3 - [rule capm.m3.space]} {
         error "rclamp: XCB too tall for the space under the channel"
     }
+    # XPF right of XCB (XCB is metal3 to metal4 only: nothing of XPF's below metal2
+    # meets it; its VX stack sits in the channel, above XCB's capm).
+    set PF [dict get $dev XPF]
+    dict set g pxF [expr {[dict get $g cbx] + [lindex $cbb 2] + 0.5 - [lindex [dict get $PF bb] 0]}]
     dict set g ry [expr {$yt_n - $r_thk + 0.21}]
     dict set g vss2_bot [expr {$yt_n - 0.05}]
     dict set g vss2_top [expr {$yt_n - 0.05 + $rail2_w}]
@@ -626,9 +640,11 @@ proc rclamp::cb_span {g} {
 }
 
 proc rclamp::place_devices {dev g} {
-    foreach k {1 2 3} {
+    foreach k {1 2 3 F} {
         place [dict get $dev XP$k cell] [dict get $g px$k] [dict get $g py$k]
-        place [dict get $dev XN$k cell] [dict get $g nx$k] [dict get $g ny$k]
+        if {$k ne "F"} {
+            place [dict get $dev XN$k cell] [dict get $g nx$k] [dict get $g ny$k]
+        }
         # tie from the pfet ring's metal1 side down to the VDD rail
         set x [dict get $g px$k]
         rect m1 [expr {$x - 1.0}] [expr {[dict get $g vdd_top] - 0.1}] [expr {$x + 1.0}] \
@@ -718,6 +734,39 @@ proc rclamp::draw_inv3 {dev g blk} {
     hwire m3 [dict get $blk vgx] [expr {$px3 - 0.5}] $vg3y $m3_hw
     via_at via2 [expr {$px3 - 0.5}] $vg3y
     net_label VG m3 [expr {([dict get $blk vgx] + $px3 - 0.5) / 2.0}] $vg3y
+    dict set g vg_band [list $x3e $yc3 $h3]
+    return $g
+}
+
+# XPF, the fast path (a pfet from VDD to VG gated by VX): strapped in halves as XP3
+# (VG band above, VDD band below into the rail), its VG band joined to XP3's on metal2
+# under XCB, its gate loop tied up on metal1 to a metal3 stub off the VX track.
+proc rclamp::draw_fast {dev g} {
+    variable bus_w
+    variable m3_hw
+    set PF [dict get $dev XPF]
+    set pxF [dict get $g pxF]; set pyF [dict get $g pyF]
+    set y_lo [dict get $g y_lo]
+    lassign [strap_halves $PF $pxF $pyF 1 "" [expr {[dict get $g vdd_top] - 1.0}]] x0 x1 yc h
+    set lx2 [expr {$x1 + [col_metal_w via1] / 2.0 + [rule met1.space] + $bus_w}]
+    gate_loop $PF $x0 $lx2 $pyF [expr {$lx2 - $bus_w}] $lx2
+    # the resistor's VDD drop (metal2) and the logic VDD rail's end bound it on the right
+    set r2 [expr {[dict get $g rx] + [dict get $dev XR hc]}]
+    set right [expr {max($lx2, $x1 + [col_metal_w via1] / 2.0)}]
+    if {$right + [rule met2.space] > $r2 - $m3_hw || $right > [dict get $g vdd_x2]} {
+        error "rclamp: XPF does not fit between XCB and the resistor's VDD drop"
+    }
+    # VG: XP3's upper band to XPF's, the bands' own height
+    lassign [dict get $g vg_band] x3e yc3 h3
+    if {abs($yc3 - $yc) > 1e-6} { error "rclamp: XP3 and XPF bands not aligned" }
+    set gap [expr {[col_metal_w via1] / 2.0 + [rule met2.wide.space] / 2.0}]
+    set mw [expr {[col_metal_w via1] / 2.0}]
+    rect m2 $x3e [expr {$yc + $gap - $mw}] $x0 [expr {$yc + $h}]
+    # gate: metal1 from the top pad row up into the channel, stacked to the VX track
+    set gx [expr {$pxF + [dict get $PF xs] + [dict get $PF pitch] / 2.0}]
+    gate_wire $gx [expr {$pyF + [dict get $PF padt_lo]}] $y_lo [pad_hw]
+    stack m1 m3 $gx $y_lo
+    return $gx
 }
 
 # VX: a metal3 track in the channel joins inv1's gate, the resistor and the caps;
@@ -736,7 +785,7 @@ proc rclamp::draw_rc {dev g} {
     set xmid [expr {([dict get $g c1x] + [dict get $g c2x]) / 2.0}]
     stack m1 m3 [expr {$rx - $hc}] $ry
     vwire m3 [expr {$rx - $hc}] $ry $y_lo $m3_hw
-    hwire m3 $vxs [expr {max($rx - $hc, $xmid)}] $y_lo $m3_hw
+    hwire m3 $vxs [expr {max($rx - $hc, $xmid, [dict get $g vx_end])}] $y_lo $m3_hw
     net_label VX m3 [expr {$vxs + 1.0}] $y_lo
     set r2 [expr {$rx + $hc}]
     via_at via1 $r2 $ry
@@ -884,7 +933,8 @@ proc rclamp::draw {} {
     set g [draw_rails $g $blk]
     place_devices $dev $g
     draw_inv12 $dev $g
-    draw_inv3 $dev $g $blk
+    set g [draw_inv3 $dev $g $blk]
+    dict set g vx_end [draw_fast $dev $g]
     draw_rc $dev $g
     draw_cb $dev $g
     switch $fault {

@@ -33,6 +33,8 @@ XCB  B   VDD    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * inv3: B -> VG, strong pull-up for fast turn-on, weak pull-down holds VG low in standby
 XP3  VG  B  VDD VDD sky130_fd_pr__pfet_01v8 w=80   l=0.25 nf=16
 XN3  VG  B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+* fast path: one stage from the detector to the gate, in parallel with the chain
+XPF  VG  VX VDD VDD sky130_fd_pr__pfet_01v8 w=@fast_w@ l=@fast_l@ nf=@fast_nf@
 * discharge device, total width @discharge_w@ um in @discharge_nf@ fingers
 XMD  VDD VG VSS VSS sky130_fd_pr__nfet_01v8 w=@discharge_w@ l=@discharge_l@ nf=@discharge_nf@
 .ends rclamp

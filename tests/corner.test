@@ -69,7 +69,7 @@ test corner-rcx-1 {extraction styles by name} -body {
 test cell-params-1 {rclamp: full size, nf derived from W and the finger width} -body {
     set p [dict get [usrail::cell::load rclamp] params]
     lmap k {discharge_w discharge_wf discharge_l discharge_nf} {dict get $p $k}
-} -result {2000 5 0.18 400}
+} -result {2400 5 0.25 480}
 
 test cell-params-2 {an override moves W, and nf follows it} -body {
     set p [dict get [usrail::cell::load rclamp {discharge_w 1000}] params]
@@ -79,7 +79,7 @@ test cell-params-2 {an override moves W, and nf follows it} -body {
 test cell-params-3 {an override of an unknown parameter is a one-line error} -body {
     catch {usrail::cell::load rclamp {discharge_x 3}} msg
     set msg
-} -result {usrail: cell rclamp has no parameter 'discharge_x' (known: discharge_w, discharge_wf, discharge_l, discharge_nf)}
+} -result {usrail: cell rclamp has no parameter 'discharge_x' (known: discharge_w, discharge_wf, discharge_l, discharge_nf, fast_w, fast_wf, fast_l, fast_nf)}
 
 test cell-wires-1 {rclamp declares its two wiring figures} -body {
     dict get [usrail::cell::load rclamp] wires

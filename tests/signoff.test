@@ -31,16 +31,16 @@ test signoff-guardring {the guard-ring check passes} -body {
 } -result 1
 
 # Each planted fault caught by the check the brief names, for its reason; the width
-# fault at the cell's own size (2000 um in 400 fingers, 40 dropped).
+# fault at the cell's own size (2400 um in 480 fingers, 48 dropped).
 test signoff-faults {every planted fault is caught by its own check, at the cell's size} -body {
     set want {
         spacing drc {DRC: Metal1 spacing < 0.14 \(met1.2\) at .*, the planted place}
-        width lvs {LVS property error on XMD: .*: w 1800(\.0)?/2000(\.0)?}
-        guardring guardring {GUARDRING FAIL .*gates_outside=400}
-        ringgap guardring {GUARDRING FAIL .*gates_outside=400}
+        width lvs {LVS property error on XMD: .*: w 2160(\.0)?/2400(\.0)?}
+        guardring guardring {GUARDRING FAIL .*gates_outside=480}
+        ringgap guardring {GUARDRING FAIL .*gates_outside=480}
         ring_float guardring {GUARDRING FAIL .*ring net not VSS \(floating\)}
         ring_far guardring {GUARDRING FAIL .*gates_outside=0 .*beyond LU distance}
-        ring_ntap guardring {GUARDRING FAIL .*gates_outside=400}
+        ring_ntap guardring {GUARDRING FAIL .*gates_outside=480}
         w10 rail_peak_v {rail_peak_v breaks <=3.6 V at 15 of 15 corners}
         capopen on_time_ss {on_time_ss breaks >=300 ns at 3 of 3 corners, worst 0 ns}
     }
@@ -197,7 +197,7 @@ test sweep-1 {a sweep of W builds each point in its own folder; area and leakage
     set leak [lmap l $lines {lindex [split [lindex $l 1] @] 0}]
     list $code [llength $lines] [expr {[lindex $area 0] < [lindex $area 1]}] [expr {[lindex $leak 0] < [lindex $leak 1]}] \
         [file isdirectory [file join $b rclamp sweep discharge_w=1000 sim schematic bench_leakage tt27]] \
-        [regexp {discharge_nf=200|w=1000 l=0.18 nf=200} [usrail::read_text [file join $b rclamp sweep discharge_w=1000 netlist rclamp.spice]]]
+        [regexp {discharge_nf=200|w=1000 l=0.25 nf=200} [usrail::read_text [file join $b rclamp sweep discharge_w=1000 netlist rclamp.spice]]]
 } -result {0 2 1 1 1 1}
 
 # Monte Carlo: a fixed seed repeats bit for bit, the runs of one loop differ, and a

@@ -15,7 +15,7 @@
 #               its own extraction and comparison against the same schematic, and a
 #               device census per class (devices, gate fingers, total W or MIM area, L
 #               values) of both sides: equal on the good layout; on the `width` fault
-#               the deck fails on the discharge device alone, 40 fingers and 200 um short.
+#               the deck fails on the discharge device alone, 48 fingers and 240 um short.
 #   guard_ring  guardring.py (KLayout netlist extraction, Minkowski sums of the cuts)
 #               <->  two twins:
 #               - Magic's own latch-up and tap rules (LU.*, diff/tap.*, licon.16) of
@@ -284,15 +284,15 @@ test xcheck-lvs-good {KLayout's kit LVS deck: the sign-off GDS matches the schem
         [xc::signoff_figure lvs lvs_match]
 } -result {match 4 {} {} 1}
 
-# nfet_01v8: XMD (400 fingers, 2000 um, L 0.18), XN2 (4, 8 um), XN1 (2 um), XN3 (0.42 um, L 8)
-test xcheck-lvs-census {the census counts the discharge device's 400 fingers and 2000 um on both sides} -body {
+# nfet_01v8: XMD (480 fingers, 2400 um, L 0.25), XN2 (4, 8 um), XN1 (2 um), XN3 (0.42 um, L 8)
+test xcheck-lvs-census {the census counts the discharge device's 480 fingers and 2400 um on both sides} -body {
     set c [dict get [xc::klvs lvs/good] census SKY130_FD_PR__NFET_01V8]
     lmap side {layout schematic} {
         list [dict get $c $side devices] [dict get $c $side fingers] [dict get $c $side size] [dict get $c $side l]
     }
-} -result {{4 406 2010.42 0.15,0.18,8} {4 406 2010.42 0.15,0.18,8}}
+} -result {{4 486 2410.42 0.15,0.25,8} {4 486 2410.42 0.15,0.25,8}}
 
-test xcheck-lvs-width {the width fault: the deck fails on XMD alone, 40 fingers and 200 um short} -body {
+test xcheck-lvs-width {the width fault: the deck fails on XMD alone, 48 fingers and 240 um short} -body {
     set d [xc::klvs lvs/width]
     set c [dict get $d census SKY130_FD_PR__NFET_01V8]
     set others {}
@@ -300,10 +300,10 @@ test xcheck-lvs-width {the width fault: the deck fails on XMD alone, 40 fingers 
         if {$cls ne "SKY130_FD_PR__NFET_01V8" && [dict get $x layout] ne [dict get $x schematic]} { lappend others $cls }
     }
     list [dict get $d verdict] [llength [dict get $d pairs]] \
-        [regexp {schematic=MD params=L:0.18/0.18,W:1800/2000$} [lindex [dict get $d pairs] 0]] \
+        [regexp {schematic=MD params=L:0.25/0.25,W:2160/2400$} [lindex [dict get $d pairs] 0]] \
         [expr {[dict get $c schematic fingers] - [dict get $c layout fingers]}] \
         [format %.2f [expr {[dict get $c schematic size] - [dict get $c layout size]}]] $others
-} -result {mismatch 1 1 40 200.00 {}}
+} -result {mismatch 1 1 48 240.00 {}}
 
 # ---- guard_ring
 
@@ -326,7 +326,7 @@ test xcheck-ring-geometric {the second ring check passes the good layout, at gua
     set ours [dict get $d fields worst_um]
     list [dict get $d verdict] [lindex $line 1] [dict get $d fields fingers] [dict get $d fields outside] \
         [dict get $d fields beyond] [expr {abs($ours - $theirs) <= 0.02}]
-} -result {PASS PASS 400 0 0 1}
+} -result {PASS PASS 480 0 0 1}
 
 test xcheck-ring-geometric-faults {the second ring check fails every ring fault} -body {
     lmap f $xc::ring_faults { dict get [xc::kring ring/$f] verdict }

@@ -9,15 +9,21 @@
 ports VDD VSS
 
 # Discharge device, chosen by `usrail sweep` (cells/rclamp/README.md, "Sizing"):
-# W = 2000 um meets the 1 A peak with margin after extraction at every corner;
-# L = 0.18: a third of L = 0.15's off-current at ff 85 C for 5 % less on-current;
+# L = 0.25 (issue 9): about half of L = 0.18's off-current per um at sf 85 C, so the
+# standby leakage stays under 15 nA; W = 2400 um buys back the on-current L costs,
+# so the late peak (1 A at 10 ns, diode-connected device plus wiring) stays under
+# 2.5 V after extraction;
 # 5 um fingers: a short poly gate (low gate RC) in rows that keep every n-diffusion
 # within LU.2's 15 um of the ring's tap.
-param discharge_w  2000
+param discharge_w  2400
 param discharge_wf 5
-param discharge_l  0.18
+param discharge_l  0.25
 param discharge_nf [expr {int(round([param discharge_w] / double([param discharge_wf])))}]
-param fast_w  80
+# Fast trigger path XPF (issue 9): one pfet from VDD to VG gated by VX, beside the
+# three-stage chain, so the early peak waits for one stage, not three. 100 um is
+# the most that fits between XCB and the resistor's VDD drop; L = 0.25 as every
+# pfet here (leakage).
+param fast_w  100
 param fast_wf 5
 param fast_l  0.25
 param fast_nf [expr {int(round([param fast_w] / double([param fast_wf])))}]

@@ -13,7 +13,12 @@
 * A 1 us ramp pulls VX at most tau*dV/dt = 0.24 V below VDD, short of inv1's trip.
 * PFETs are L >= 0.25: L = 0.15 pfet_01v8 leaks about 6 nA/um at ff 85 C.
 * XN2 and XP3 are 4x the spine's: at full size the early peak of a 1 A pulse is set by
-* how fast the chain charges 2000 um of gate, in the first few hundred ps.
+* how fast the trigger charges the discharge gate, in the first few hundred ps.
+* XPF, the fast path (issue 9): in an ESD event VX lags near 0 V, so XPF charges VG as
+* soon as the rail passes |Vtp|, one stage instead of the chain's three; in standby
+* VX = VDD and it is off; on the 1 us ramp VX lags 0.24-0.28 V, deep enough in
+* subthreshold that XN3 holds VG low; as VX recovers it turns off, and the chain
+* (XP3, then XN3's slow pull-down) sets the on-time as before.
 * usrail adds each MOS its diffusion geometry (AD/AS/PD/PS from w and nf) when it renders
 * this template, so the schematic carries junction capacitance and leakage.
 

@@ -101,4 +101,4 @@ test cell-schematic-1 {every MOS of the rendered rclamp schematic has its diffus
     set mos [regexp -all -line {^X\S+\s.*sky130_fd_pr__[np]fet_01v8} $text]
     set geo [regexp -all -line {^X\S+\s.*sky130_fd_pr__[np]fet_01v8.* ad=\S+ as=\S+ pd=\S+ ps=\S+$} $text]
     list $mos [expr {$mos == $geo}] [regexp {@} $text]
-} -result {7 1 0}
+} -result {8 1 0}

@@ -13,8 +13,9 @@ estimate of every binding row is in `doc/hand_analysis.md` (milestone 1).
 | inv1 XP1/XN1 | pfet / nfet_01v8 | 2/0.25, 2/0.15 | trip near mid-rail: a 1 us ramp lags VX only 0.24 V |
 | inv2 XP2/XN2 | pfet / nfet_01v8 | 0.42/4, 8/0.15 (nf 4) | strong fall (turn-on), weak rise (turn-off delay) |
 | XCB | cap_mim_m3_1 | 5 x 5 um, 53 fF, B to VDD | delay cap; tied to VDD it also drags B up with a slow ramp |
-| inv3 XP3/XN3 | pfet / nfet_01v8 | 80/0.25 (nf 16), 0.42/8 | drives 2000 um of gate in the first ns; weak hold-down |
-| discharge | nfet_01v8 | W = 2000 um, L = 0.18, 400 fingers of 5 um | sized by sweep (below) |
+| inv3 XP3/XN3 | pfet / nfet_01v8 | 80/0.25 (nf 16), 0.42/8 | holds the gate on for the on-time; weak hold-down |
+| fast path XPF | pfet_01v8 | 100/0.25 (nf 20), VDD to VG, gate VX | one stage: drives the discharge gate as soon as the rail passes \|Vtp\| (issue 9) |
+| discharge | nfet_01v8 | W = 2400 um, L = 0.25, 480 fingers of 5 um | sized by sweep (below) |
 | guard ring | drawn p-tap ring, VSS | around the discharge device | latch-up; checked by `guardring.py` |
 
 Skew: turn-on path strong (XP1, XN2, XP3), turn-off path weak (XP2 into XCB, XN3). The
@@ -23,9 +24,18 @@ per contacted S/D) from usrail, so the schematic view carries junction capacitan
 leakage too.
 
 Inv2's pull-down and inv3's pull-up are 4x the spine's: with the full-size device the
-early peak is set by how fast the chain charges 2000 um of gate (the peak comes at 0.26-0.38
-ns, at 20-40 mA of the pulse). The 4x driver took the schematic worst case at W = 2000 from
-3.05 V to 2.81 V; W = 3000 with the spine's driver reached only 2.92 V.
+early peak is set by how fast the trigger charges the discharge gate (the peak comes at
+0.26-0.38 ns, at 20-40 mA of the pulse). The 4x driver took the schematic worst case at
+W = 2000 from 3.05 V to 2.81 V; W = 3000 with the spine's driver reached only 2.92 V.
+
+The fast path XPF (issue 9) goes round the chain: its gate is VX itself, which an event
+leaves near 0 V, so it conducts from |Vtp| on with the whole rail as drive, while the
+chain's XP3 waits for B, which XCB drags up with the rail. At the peak (schematic, ssm40)
+XPF carries 13.6 mA of the pulse's 27 mA straight into the gate; milestone 1's XP3 gave
+6.4 mA. In standby VX = VDD and XPF is off; on the 1 us power-up ramp VX lags at most
+0.28 V, where XPF's 100 um pass 21 nA (ff 85 C) against XN3's 2 uA hold-down. It turns off
+about 110 ns into an event, before XP3 does, so the on-time is the chain's as before.
+Analysis and figures: `doc/hand_analysis.md`.
 
 ## Sizing (`usrail sweep`, schematic, worst of 15 corners)
 Each point is its own run folder (`build/rclamp/sweep/PARAM=VALUE/`), its netlist and
@@ -53,7 +63,45 @@ Extracted at W = 2000: 2.71 V @ssm40, 28.2 nA @sf85 (19.9 nA @ff85), 1824 ns @ss
 | **5** | 2.804 @ssm40 | 26.0 @sf85 | 1648 |
 | 10 | 2.804 @ssm40 | 21.8 @sf85 | 1647 |
 
-Chosen: W = 2000 um, L = 0.18, 5 um fingers.
+Milestone 1 chose W = 2000 um, L = 0.18, 5 um fingers (tables above, no fast path).
+Issue 9 (early peak at or under 2.5 V extracted, leakage at ff85/sf85 under 15 nA) added
+XPF and moved the device to L = 0.25, W = 2400 um:
+
+| XPF width (um), W = 2000, L = 0.18 | peak rail V | leakage (nA) | on-time at ss (ns) | power-up (uA) |
+|---|---|---|---|---|
+| none | 2.804 @ssm40 | 26.0 @sf85 | 1650 | 6.5 |
+| 20 | 2.518 @ssm40 | 25.9 @sf85 | 1660 | 6.7 |
+| 40 | 2.324 @ssm40 | 26.0 @sf85 | 1659 | 6.9 |
+| 80 | 2.135 @ssm40 | 26.0 @sf85 | 1664 | 7.2 |
+| 160 | 2.090 @ss85 (late peak) | 26.0 @sf85 | 1675 | 8.1 |
+
+| L (um), W = 2000, XPF 80 | peak rail V | leakage (nA) | on-time at ss (ns) |
+|---|---|---|---|
+| 0.18 | 2.135 @ssm40 (late: 2.09 @ss85) | 26.0 @sf85 | 1664 |
+| 0.20 | 2.193 @ssm40 (late: 2.16 @ss85) | 26.1 @sf85 | 1755 |
+| 0.22 | 2.270 @ssm40 | 18.8 @sf85 | 1840 |
+| 0.25 | 2.409 @ss85 (late peak) | 11.0 @sf85 | 1968 |
+
+| L = 0.25 | peak rail V | leakage (nA) | on-time at ss (ns) |
+|---|---|---|---|
+| W = 2400, XPF 80 | 2.367 @ssm40 (late: 2.16 @ss85) | 13.2 @sf85 | 2236 |
+| W = 2800, XPF 80 | 2.372 @ssm40 | 15.3 @sf85 | 2486 |
+| W = 2400, XPF 120 | 2.228 @ssm40 | 13.2 @sf85 | 2240 |
+| W = 2400, XPF 160 | 2.153 @ss85 (late peak) | 13.2 @sf85 | 2245 |
+| **W = 2400, XPF 100** | 2.287 @ssm40 (late: 2.19 @ss85) | 13.2 @sf85 | 2236 |
+| W = 2400, no XPF | 3.09 @ssm40 (single run) | - | - |
+
+Extracted at W = 2400, L = 0.25, XPF 100: 2.42 V @sfm40 (early peak; late 2.37 V @ss85),
+14.1 nA @sf85 (9.8 nA @ff85), 2455 ns @ss85, 11.6 uA @sf85; without XPF 3.02 V @sfm40.
+The extraction adds about 0.2 V to the late peak (the 1 A through the wiring) and
+0.1 V to the early one (resistance in the gate and rail paths).
+
+Chosen: W = 2400 um, L = 0.25, 5 um fingers, XPF 100/0.25.
+- XPF: the early peak falls fast with its width until the late peak takes over (about
+  160 um); 100 um (20 fingers) is what fits between XCB and the resistor's VDD drop.
+- L = 0.25: 2.4x less off current per um than 0.18 at sf 85 C; L = 0.20 changes nothing
+  in these models (26.1 nA) and 0.22 still leaves 18.8 nA. W = 2400 gives back the on-current (late peak)
+  at 13-14 nA; W = 2800 would pass 15 nA.
 - W: below about 1500 um the device's own on-resistance at 1 A sets the peak (the peak moves
   to 10 ns, the end of the rise); above 2000 um the early peak, set by the chain, barely
   moves while leakage, area and gate charge (on-time) keep growing.
@@ -64,22 +112,27 @@ Chosen: W = 2000 um, L = 0.18, 5 um fingers.
 
 ## Layout (`layout/rclamp.tcl`, primitives and rule table in `lib/layout/`)
 Floorplan, top to bottom: MIM caps over the VSS2 rail; the nfet row, a signal channel and
-the pfet row with XCB; the logic VDD rail; the discharge block. The block is 8 rows of 50
-fingers inside one contacted p-tap guard ring, flanked by a 10.4 um VDD rail on the left
+the pfet row with XCB and, right of it, the fast path XPF (its VG band tied to XP3's on
+metal2 under XCB, its gate on metal1 up to a metal3 stub of the VX track); the logic VDD
+rail; the discharge block. The block is 11 rows of 43-44 fingers inside one contacted p-tap guard ring, flanked by a 10.4 um VDD rail on the left
 and a 10.4 um VSS rail on the right (metal1 to metal5 each) and a metal1-metal4 VSS rail
 below. Every source/drain strip is strapped over its whole length (via1 to its own metal2
 strip), metal2 bands between the rows alternate drain and source, and each band's strips
 rise through via2 into a metal3 stripe, doubled on metal4 by via3 arrays, that runs
 straight into its side rail: VDD stripes to the left, VSS stripes to the right. No spine.
-Bounding box 48.6 x 97.7 um = 0.00475 mm2.
+Bounding box 48.6 x 116.0 um = 0.00564 mm2.
 
 Wiring resistance of the 1 A path, from the RC extraction (`usrail wire`: the port to all
 drains, or all sources, tied together; stretch target 0.15 Ohm):
 
 | figure | nominal (ngspice()) | high-R extraction (hrhc, hrlc) |
 |---|---|---|
-| wire_r_vdd | 0.112 Ohm | 0.165 Ohm |
-| wire_r_vss | 0.111 Ohm | 0.162 Ohm |
+| wire_r_vdd | 0.0925 Ohm | - |
+| wire_r_vss | 0.1024 Ohm | - |
+
+(Issue 9's figures, 480 fingers; milestone 1's 400 fingers: 0.112 / 0.111 Ohm nominal,
+0.165 / 0.162 Ohm high-R. The high-R figures were not re-measured; the late peak's
+extracted 2.37 V at ss85 implies about 0.28 Ohm for both sides together.)
 
 About 0.07 Ohm of each is the devices' own diffusion contacts (Magic's tech charges each
 licon cut, 14 per strip over 200 strips per side); the grid itself is about 0.04 Ohm.
@@ -192,7 +245,7 @@ counts it caught only when its own check breaks for the named reason; anything e
 | fault | what the script draws | caught by | caught when |
 |---|---|---|---|
 | spacing | a VSS metal1 stub 0.1 um from the ring's metal1 | DRC | an error naming met1.2 touches the marked place |
-| width | a tenth of the discharge fingers left out (40 of 400), layout only | LVS | topology matches, property error on XMD alone (w 1800/2000) |
+| width | a tenth of the discharge fingers left out (48 of 480), layout only | LVS | topology matches, property error on XMD alone (w 2160/2400) |
 | guardring | no guard ring around the discharge device | ring check | FAIL verdict |
 | ringgap | the ring opened by a 1 um gap, substrate still tapped | ring check | FAIL (DRC and LVS are clean) |
 | ring_float | every mcon of the ring removed: tap, licon, li1 kept | ring check | FAIL: ring net floating (DRC and LVS are clean) |
@@ -206,7 +259,7 @@ mcon, metal1-5 with the port labels; p-taps are never joined through the substra
 takes as discharge device every NMOS finger between the VDD and VSS nets, and requires
 each inside a closed p-tap ring whose net is VSS, with every discharge n-diffusion within
 LU.2's 15 um (`lu.ptap.dist` in lib/layout/sky130_rules.tcl) of the ring's licon cuts.
-The good cell: 400 discharge fingers, worst distance 13.12 um. Magic's DRC also flags
+The good cell: 480 discharge fingers, worst distance 13.01 um (milestone 1: 400, 13.12 um). Magic's DRC also flags
 ring_far, ring_ntap and guardring (LU.2, diff/tap.10); ringgap and ring_float only the
 ring check sees.
 

@@ -6,10 +6,12 @@ limit is then confirmed or revised. The device figures used are read off the kit
 models the way a designer reads a characterisation sheet (one device, one corner); the
 circuit figures are not.
 
-Design: detector R = 100 kOhm (xhigh_po, l = 13.6) and C = 2 x 1.0 pF MIM, tau = 200 ns
-nominal; chain inv1 (2/0.25 p, 2/0.15 n), inv2 (0.42/4 p, 8/0.15 n), inv3 (80/0.25 p in 16
-fingers, 0.42/8 n), XCB 53 fF from B to VDD; discharge nfet_01v8 W = 2000 um, L = 0.18,
-400 fingers of 5 um.
+Design (issue 9): detector R = 100 kOhm (xhigh_po, l = 13.6) and C = 2 x 1.0 pF MIM,
+tau = 200 ns nominal; chain inv1 (2/0.25 p, 2/0.15 n), inv2 (0.42/4 p, 8/0.15 n), inv3
+(80/0.25 p in 16 fingers, 0.42/8 n), XCB 53 fF from B to VDD; fast path XPF, a pfet from
+VDD to VG gated by VX, 100/0.25 in 20 fingers; discharge nfet_01v8 W = 2400 um, L = 0.25,
+480 fingers of 5 um. (Milestone 1 had no XPF and W = 2000 um, L = 0.18, 400 fingers; its
+figures are kept below where they explain the change.)
 
 Device figures (kit models, per um of width):
 
@@ -19,6 +21,11 @@ Device figures (kit models, per um of width):
 | pfet L = 0.25 off current, Vds = 1.2 V | 0.80 pA | 0.57 pA | 0.59 pA | 0.24 pA |
 | nfet L = 0.18, gate = drain, current at 2.0 V | 0.51 mA | 0.50 mA | 0.46 mA | 0.53 mA |
 | XN3 (0.42/8) current at Vgs = Vds = 1.2 V | 2.24 uA | 2.13 uA | 1.59 uA | 2.12 uA |
+| nfet L = 0.25 off current, Vds = 1.2 V (one 5 um finger) | 3.8 pA | 5.7 pA | 1.8 pA | 0.08 pA |
+| nfet L = 0.18 off current, the same finger | 9.7 pA | 13.9 pA | 4.3 pA | 0.22 pA |
+| nfet L = 0.25, gate = drain, current at 2.0 V | 0.41 mA | 0.41 mA | 0.37 mA | 0.43 mA |
+| pfet L = 0.25, Vsg = 2.2 V, Vsd = 1.5 V | 174 uA | 147 uA | 149 uA | 159 uA (ss -40 C: 147 uA) |
+| pfet L = 0.25, Vsg = 0.28 V, Vsd = 1.2 V | 0.21 nA | 0.02 nA | - | - |
 
 nfet_01v8 card (tt): cj = 1.34 fF/um2, cjsw = 0.037 fF/um, cgdo = 0.245 fF/um; gate oxide
 Cox about 8.4 fF/um2.
@@ -27,15 +34,17 @@ Cox about 8.4 fF/um2.
 In standby VX = VDD, A low, B high, VG held low by XN3: the discharge device is off with
 the full rail across it, and dominates.
 
-  I = W x Ioff,n + W(XP3) x Ioff,p + chain
-    = 2000 x 14.6 pA + 80 x 0.57 pA + (under 0.1 nA) = 29.3 nA at sf 85 C (ff 85 C: 20.7 nA)
+  I = W x Ioff,n + (W(XP3) + W(XPF)) x Ioff,p + chain
+    = 2400 x 5.7 pA + 180 x 0.57 pA + (under 0.1 nA) = 13.8 nA at sf 85 C (ff 85 C: 9.3 nA)
 
-Measured: 28.2 nA at sf 85 C (schematic 25.9 nA), worst of 40 mismatch runs 28.6 nA.
-ff 85 C 19.9 nA. The sf corner, not ff, is the worst: its nfet off current is the
-higher one. (The leakage bench sets ngspice's gmin to 1e-15 S: the default 1e-12 S put
+Measured: 14.1 nA at sf 85 C (schematic 13.2 nA), worst of 40 mismatch runs 14.35 nA;
+ff 85 C 9.8 nA (worst mismatch run 10.0 nA). Milestone 1 (W = 2000, L = 0.18): 28.2 nA at
+sf 85 C, 19.9 nA at ff 85 C. L = 0.25 cuts the off current per um 2.4x (table); the 20 %
+more W gives back part of it, so the total halves. The sf corner, not ff, is the worst:
+its nfet off current is the higher one. (The leakage bench sets ngspice's gmin to 1e-15 S: the default 1e-12 S put
 about 0.5 nA of shunt current across the extracted netlist's junction nodes.)
 
-Limit: confirmed at 500 nA. The estimate sits 17x under it; the models carry no gate
+Limit: confirmed at 500 nA. The estimate sits 35x under it; the models carry no gate
 tunnelling and no GIDL (igcmod = igbmod = agidl = 0), so silicon will read higher, and
 the margin is there for that. No revision.
 
@@ -43,38 +52,85 @@ the margin is there for that. No revision.
 Two peaks compete.
 
 Early peak, while the trigger path is still turning the gate on. The rail capacitance
-is the discharge device's drain junction and gate overlap:
+is the discharge device's drain junction and gate overlap (W = 2400 um, 240 drain strips):
 
   C_rail = AD x cj x 0.56 + PD x cjsw x 0.6 + W x cgdo
-         = 290 x 1.34 x 0.56 + 2116 x 0.037 x 0.6 + 2000 x 0.245 = 0.22 + 0.05 + 0.49 = 0.76 pF
-  (0.56, 0.6: junction capacitance at about 2.5 V reverse bias)
+         = 348 x 1.34 x 0.56 + 2540 x 0.037 x 0.6 + 2400 x 0.245 = 0.26 + 0.06 + 0.59 = 0.91 pF
+  (0.56, 0.6: junction capacitance at about 2.5 V reverse bias; milestone 1: 0.76 pF)
 
-The pulse rises at 0.1 A/ns, so with nothing conducting the rail follows
-V(t) = I_pk t^2 / (2 t_r C_rail). The device takes over once the three-stage chain has
-driven its gate, about three gate delays at a 2-3 V rail, t_d = 0.2 ns:
+The pulse rises at a = 0.1 A/ns, so with nothing conducting the rail follows
+V(t) = a t^2 / (2 C_rail), and the rail stops rising only when what conducts takes the
+pulse's a t. Written with the issue's t_d, the time the rail runs free:
 
-  V_early = 1 A x (0.2 ns)^2 / (2 x 10 ns x 0.76 pF) = 2.6 V
+  V_early = a t_d^2 / (2 C_rail) = I_pk t_d^2 / (2 t_r C_rail)
 
-(The gate overlap also couples about a third of the rail step onto VG, so the device
-starts to conduct before the chain is done; the square in t_d is why the chain's latency,
-not W, sets this peak.)
+### Milestone 1: three stages (VX -> inv1 -> A -> inv2 -> B -> inv3 -> VG)
+t_d was three gate delays at a 2-3 V rail, about 0.2 ns: 1 A x (0.2 ns)^2 / (2 x 10 ns
+x 0.76 pF) = 2.6 V. Measured: 2.80 V schematic, 2.71 V extracted, ssm40, at 0.26 ns.
+What the simulation shows at that peak (schematic, ssm40, the pulse at 26 mA): XP3, the
+chain's last stage, was giving only 6.4 mA (0.10 pC into the gate by then): its gate B
+had been dragged up to 0.92 V with the rail by XCB (the cap that keeps a power-up ramp
+from false-triggering), so inv2 had to pull B down against its own delay cap before XP3
+could drive. The discharge channel took 14.4 mA at VG = 0.73 V; the rest charged C_rail.
 
-Late peak, at full current (t = 10 ns): the chain holds VG at the rail, so the device is
-diode-connected and must carry 1 A / 2000 um = 0.5 mA/um, which takes 2.0 V (ff) to
-2.1 V (ss). The 1 A also crosses the wiring, 0.11 Ohm on each side (measured by `usrail
-wire`):
+### Issue 9: one stage (XPF: VX -> VG) beside the chain
+In an event VX stays near 0 V (2 pF to VSS, 100 kOhm to the rail: 0.15 V at the peak).
+XPF conducts as soon as the rail passes |Vtp|; its gate drive is then the whole rail, not
+a node that must first be pulled down. Its latency is one stage:
 
-  V_late = 2.1 V + 1 A x 0.22 Ohm = 2.3 V
+  t0 = sqrt(2 C_rail |Vtp| / a) = sqrt(2 x 0.91 pF x 0.7 V / 0.1 A/ns) = 0.11 ns
+  (measured: the rail at 0.7 V at 0.126 ns)
 
-  V_peak = max(V_early, V_late) = 2.6 V
+and from there XPF's current, drawn straight from the rail, is itself a sink of the
+pulse: at a 2.2 V rail, Vsd = 1.5 V, 100 um x 147 uA/um = 14.7 mA at ss -40 C (table).
+With the discharge channel at VG about 0.7 V taking about 11 mA (the 2400 um device at
+milestone 1's figure, 14.4 mA / 2000 um, less its longer L), the 27 mA of the pulse at
+0.27 ns is met at about 2.2-2.3 V:
 
-Measured: 2.71 V at ss -40 C extracted (schematic 2.80 V); the early peak, at 0.26-0.38
-ns. The extracted view is lower than the schematic: the extraction adds wiring and well
-capacitance to the rail, which slows the first rise. With 10 pF added to the rail the
-peak is 2.3-2.8 V (stretch row rail_peak_v_10pf).
+  V_early ~ 2.3 V (t_d, the free-run time that gives it: sqrt(2 x 0.91 pF x 2.3 V / 1e8 A/s)
+  = 0.20 ns: the same time as before, with 20 % more rail capacitance and the pulse met
+  by the fast path's current instead of waiting for the chain)
 
-Limit: confirmed at 3.6 V; the design holds it with 25 % margin after extraction at the
-worst corner (the issue asked for 10 %). No revision.
+Measured (schematic, ssm40): 2.29 V at 0.27 ns; XPF 13.6 mA, XMD 11.4 mA, XP3 -0.6 mA at
+the peak, XPF's charge into the gate 0.71 pC by then (7x the chain's 0.10 pC).
+Extracted, the early peak is the worst one at the cold corners: 2.42 V @sfm40 (0.38 ns),
+2.40 V @ssm40: the extraction adds wiring resistance in XPF's and the discharge gate's
+path and series resistance on the rail.
+
+Not by W alone: the same cell without XPF (its 20 fingers removed from the netlist, W =
+2400, L = 0.25) peaks at 3.09 V schematic ssm40 and 3.02 V extracted sfm40; with XPF 2.29
+and 2.42 V. At milestone 1's W and L, XPF at 80 um alone took the schematic worst from
+2.80 to 2.14 V and the extracted worst from 2.71 to 2.32 V (sweep of XPF's width at W =
+2000, schematic worst: 20 um 2.52 V, 40 um 2.32 V, 80 um 2.14 V, 160 um 2.09 V, where the
+late peak takes over). At W = 2400, L = 0.25: 80 um 2.37 V, 120 um 2.23 V; 100 um is
+what fits between XCB and the resistor's VDD drop.
+
+### Late peak, at full current (t = 10 ns)
+The chain and XPF hold VG at the rail, so the device is diode-connected and must carry
+1 A / 2400 um = 0.42 mA/um, which takes 2.0 V (sf, ff: 0.41 mA/um at 2.0 V) to 2.1 V
+(ss 85 C: 0.37 mA/um at 2.0 V). The 1 A also crosses the wiring: 0.093 + 0.102 Ohm
+nominal (`usrail wire`), about 1.45x that in the high-R extraction the ss and fs corners
+use, 0.28 Ohm:
+
+  V_late = 2.1 V + 1 A x 0.28 Ohm = 2.38 V (ss 85 C)
+
+Measured: 2.37 V @ss85 extracted (2.35 V @fs85), at 10 ns; schematic 2.19 V (no wiring).
+
+  V_peak = max(V_early, V_late) = 2.3-2.4 V
+
+Measured: worst of 15 corners 2.42 V @sfm40 extracted (the early peak), 2.29 V @ssm40
+schematic; milestone 1: 2.71 V @ssm40 extracted, 2.80 V schematic. With 10 pF added to
+the rail: 2.40 V @sfm40 extracted (stretch row rail_peak_v_10pf).
+
+Where it stops: the early and late peaks are now within 0.05 V of each other extracted
+(2.42 V cold, 2.37 V hot). Cutting one raises the other: a larger XPF does not fit in the
+floorplan as drawn, and more W lowers the late peak but adds gate and rail capacitance
+(with XPF at 80 um the schematic early peak stays at 2.37 V from W = 2400 to 2800:
+the extra gate charge eats what the extra width gives) and leakage (15.3 nA at 2800). L = 0.25 at W = 2000 would keep the leakage at
+11 nA but its late peak is 2.41 V schematic, about 2.65 V extracted.
+
+Limit: confirmed at 3.6 V; the design holds it with 33 % margin after extraction at the
+worst corner, and meets issue 9's 2.5 V with 0.08 V to spare. No revision.
 
 ## Power-up current, 1 us ramp to 1.2 V (brief <= 1 mA)
 Nothing should conduct: the detector's RC lags the ramp by at most tau x dV/dt =
@@ -87,8 +143,16 @@ charges capacitance:
 (C_rail here at low bias, junctions near their zero-bias value: about 0.9 pF; C_B: XCB and
 XP3's gate, which ride up with the rail.)
 
-Measured: 14.3 uA at sf 85 C extracted, 6.5 uA schematic; 11.2 uA worst mismatch run at
-ff 85 C. The extracted view adds the grid's and the caps' wiring capacitance to the rail,
+The fast path must stay off here: its gate is VX, so its drive is the lag itself, Vsg
+<= 0.28 V, deep in subthreshold: 100 um x 0.21 nA/um = 21 nA at ff 85 C (table; 2 nA at
+sf 85 C), against XN3's hold-down of about 2 uA with B high: XPF's own share of VG is a
+few mV, and it cannot lift VG the way wiring capacitance on B once did.
+
+Measured: 11.6 uA at sf 85 C extracted, 5.6 uA schematic; 9.9 uA worst mismatch run at
+ff 85 C (milestone 1: 14.3 uA, 6.5 uA, 11.2 uA). VG's highest value during the ramp, at
+ff 85 C near 0.9 us (rail about 1.05 V): 0.22 V schematic (0.21 V with XPF taken out, so
+the chain's XP3, its gate B a little behind the rail, sets it, not XPF), 0.27 V extracted
+(0.27 V at sf 85 C too): the 2400 um device stays in subthreshold there. The extracted view adds the grid's and the caps' wiring capacitance to the rail,
 and at 85 C the off-state leakage adds a few uA as the rail passes 1 V.
 
 Limit: confirmed at 1 mA (70x margin). A false trigger would draw the discharge
@@ -104,31 +168,38 @@ After a 10 ns step to 1.2 V the gate stays on while, in turn:
    C_B = XCB 53 fF + XP3 gate 80 x 0.25 x 8.4 fF + XN3 gate 28 fF = 0.25 pF, with about
    1.5 uA: t2 = 0.25 pF x 0.7 V / 1.5 uA = 117 ns.
 3. The weak XN3 (0.42/8, 1.6 uA at ss 85 C) discharges VG from 1.2 V to 0.6 V against the
-   discharge device's gate, 2000 x 0.18 x 8.4 fF + 2 x 0.49 pF overlap = 4.0 pF:
-   t3 = 4.0 pF x 0.6 V / 1.6 uA = 1.5 us.
+   discharge device's gate, 2400 x 0.25 x 8.4 fF + 2 x 0.59 pF overlap = 6.2 pF:
+   t3 = 6.2 pF x 0.6 V / 1.6 uA = 2.3 us.
 
-  t_on = t1 + t2 + t3 = 1.7 us
+  t_on = t1 + t2 + t3 = 2.5 us
 
-Measured: 1.82 us at ss 85 C extracted (schematic 1.65 us), worst mismatch run 1.80 us.
+The fast path does not shorten it: XPF turns off once VX is within |Vtp| (about 0.5 V)
+of the rail, after tau ln(1.2/0.5) = 113 ns, before XP3 lets go (t1 + t2 = 206 ns), and
+while both are on they hold VG at the rail together.
+
+Measured: 2.46 us at ss 85 C extracted (schematic 2.24 us), worst mismatch run 2.42 us
+extracted (2.21 us schematic)
+(milestone 1: 1.82 us, 1.65 us, 1.80 us; the longer L and larger W add gate charge).
 The gate discharge dominates, so the on-time grows with W; the detector's RC sets only a
 tenth of it.
 
-Limit: confirmed at 300 ns (6x margin). No revision. A long on-time is harmless for an
+Limit: confirmed at 300 ns (8x margin). No revision. A long on-time is harmless for an
 unpowered ESD event; on a powered rail it is a brown-out risk, which the powered-event
 stretch rows of a later issue measure.
 
 ## Area (brief <= 0.015 mm2)
-- discharge device: 400 fingers at a 0.48 um pitch (L 0.18 plus a contacted S/D 0.30) is
-  192 um of gate, folded into 8 rows of 50 (24 um) so every n-diffusion stays within LU.2's
-  15 um of the ring; a row with its gate buses and metal2 band is about 8 um tall: 8 x 8 =
-  64 um. With two 10.4 um side rails (metal1-metal5, 1 A) and the ring: 48 x 70 um.
-- detector and chain: two 22.2 um MIM caps side by side plus the chain rows: 48 x 28 um.
+- discharge device: 480 fingers at a 0.55 um pitch (L 0.25 plus a contacted S/D 0.30) is
+  264 um of gate, folded into 11 rows of 43-44 (24 um) so every n-diffusion stays within
+  LU.2's 15 um of the ring; a row with its gate buses and metal2 band is about 8 um tall:
+  11 x 8 = 88 um. With two 10.4 um side rails (metal1-metal5, 1 A) and the ring: 48 x 90 um.
+- detector and chain: two 22.2 um MIM caps side by side plus the chain rows: 48 x 28 um
+  (XPF sits in the pfet row right of XCB, in space that was empty).
 
-  A = 48 x 98 um = 0.0047 mm2
+  A = 48 x 118 um = 0.0057 mm2
 
-Measured: 48.6 x 97.7 um = 0.00475 mm2 (bounding box).
+Measured: 48.6 x 116.0 um = 0.00564 mm2 (bounding box; milestone 1: 48.6 x 97.7 um).
 
-Limit: confirmed at 0.015 mm2 (3x margin). No revision.
+Limit: confirmed at 0.015 mm2 (2.7x margin). No revision.
 
 ## Sign-off rows (DRC 0, LVS match, guard ring, faults caught, extracted rows met)
 Pass/fail rows with no analysis to revise: confirmed as written.

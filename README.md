@@ -172,8 +172,8 @@ One table per cell; one line per row and view; the 15 corners run left to right:
 
 ```
 row           view          limit     brief     ttm40  tt27  ...  sf85   ...  worst        margin  status
-leak_standby  extracted     <=500 nA  <=500 nA  0.00055  0.4404 ...  28.22  ...  28.22 @sf85  +94.4%  PASS
-leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  28.64  ...  28.64 @sf85  +94.3%  PASS
+leak_standby  extracted     <=500 nA  <=500 nA  0.0023   0.1916 ...  14.11  ...  14.11 @sf85  +97.2%  PASS
+leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  14.35  ...  14.35 @sf85  +97.1%  PASS
 ```
 - `limit` is the limit in force, `brief` the user's figure (they differ only with a written
   reason, by 2x at most, fixed at milestone 1: `spec/milestone1.limits`).

@@ -185,14 +185,14 @@ result.tcl: they check the table, they never feed it.
 
 | figure | sign-off | twin | corner | sign-off / twin | apart | tolerance |
 |---|---|---|---|---|---|---|
-| leak_standby | supply branch current, `op` | sum of the currents each device terminal on the VDD net draws, one 0 V ammeter per terminal (438) in the run's copy of the netlist | sf85 ext. | 28.218 / 28.216 nA | 0.006 % | 2 % |
-| rail_peak_v | one B-source pulse, `.meas max v(vdd)`, 10 ps | PWL ramp plus an EXP source that takes the decay back out; VSS through an ammeter; `vecmax` of v(VDD) - v(VSS); 20 ps | ssm40 ext. | 2.7066 / 2.7006 V | 0.22 % | 2 % |
-| rail_peak_v_10pf | the same, 10 pF | the same twin, 10 pF | sfm40 ext. | 2.7547 / 2.7441 V | 0.38 % | 2 % |
-| powerup_peak_i | PWL ramp, `.meas max` of the supply current, 5 ns to 3 us | behavioural ramp (no breakpoint at its end, where the peak is), `vecmax` of the VSS return current, 2 ns to 1.5 us | sf85 ext. | 14.320 / 14.315 uA | 0.04 % | 2 % |
-| on_time_ss | integral of the flag v(VG) > 0.6 V, PWL edge | VG's rising to falling 0.6 V crossing (trig/targ), PULSE edge | ss85 ext. | 1824.2 / 1825.9 ns | 0.10 % | 2 % |
-| area_total | Magic's box of the top cell | KLayout: bounding box of every drawn shape of the GDS, merged, labels left out | - | 0.0047477 / 0.0047477 mm2 | 0 | 0.5 % |
-| wire_r_vdd | wire.tcl: the port's resistors cut out, terminals of the devices gated by VG tied, 1 A into the port | ngspice on every resistor of the extraction (all nets, rshunt for the floating ones), discharge fingers found by their channel (one terminal on each rail, 400), port grounded, 1 A into the tie | nominal | 0.111923 / 0.111923 Ohm | 0 | 0.5 % |
-| wire_r_vss | as above | as above | nominal | 0.110786 / 0.110786 Ohm | 0 | 0.5 % |
+| leak_standby | supply branch current, `op` | sum of the currents each device terminal on the VDD net draws, one 0 V ammeter per terminal (558) in the run's copy of the netlist | sf85 ext. | 14.110 / 14.109 nA | 0.005 % | 2 % |
+| rail_peak_v | one B-source pulse, `.meas max v(vdd)`, 10 ps | PWL ramp plus an EXP source that takes the decay back out; VSS through an ammeter; `vecmax` of v(VDD) - v(VSS); 20 ps | ssm40 ext. | 2.3978 / 2.3960 V | 0.07 % | 2 % |
+| rail_peak_v_10pf | the same, 10 pF | the same twin, 10 pF | sfm40 ext. | 2.3948 / 2.3927 V | 0.09 % | 2 % |
+| powerup_peak_i | PWL ramp, `.meas max` of the supply current, 5 ns to 3 us | behavioural ramp (no breakpoint at its end, where the peak is), `vecmax` of the VSS return current, 2 ns to 1.5 us | sf85 ext. | 11.575 / 11.557 uA | 0.16 % | 2 % |
+| on_time_ss | integral of the flag v(VG) > 0.6 V, PWL edge | VG's rising to falling 0.6 V crossing (trig/targ), PULSE edge | ss85 ext. | 2455.1 / 2452.9 ns | 0.09 % | 2 % |
+| area_total | Magic's box of the top cell | KLayout: bounding box of every drawn shape of the GDS, merged, labels left out | - | 0.0056353 / 0.0056353 mm2 | 0 | 0.5 % |
+| wire_r_vdd | wire.tcl: the port's resistors cut out, terminals of the devices gated by VG tied, 1 A into the port | ngspice on every resistor of the extraction (all nets, rshunt for the floating ones), discharge fingers found by their channel (one terminal on each rail, 400), port grounded, 1 A into the tie | nominal | 0.092520 / 0.092520 Ohm | 0 | 0.5 % |
+| wire_r_vss | as above | as above | nominal | 0.102381 / 0.102381 Ohm | 0 | 0.5 % |
 
 The agreement is relative to the larger figure, |a - b| / max(|a|, |b|); no twin may ask
 for more than 15 %. A factor of 2 is 50 % apart, a swapped sense 200 %, the rail's
@@ -204,7 +204,9 @@ The corner is fixed, not looked up as the worst: a figure made to look better wo
 otherwise hand the check to another corner. A twin run that crashes or loses its figure
 fails too. The ESD twins also check their own stimulus (the
 VSS return current peaks at the spec's 1 A), and the wiring twins that each carries 1 A
-through its port and ties all 400 fingers.
+through its port and ties all 480 fingers. (Figures of issue 9's sign-off; the
+rail_peak_v twin stays at ssm40, where the row's worst was when it was written: the worst
+is now sfm40, 2.42 V, 1 % above.)
 
 What the twins cannot see: both formulations share the models, the corner set-up and the
 extraction, so they check how a figure is measured, not the physics under it; and an
@@ -279,16 +281,16 @@ fault of its figure. Runs go 3 at a time in `build/rclamp/twin/{drc,lvs,latchup,
 | figure | sign-off | twin | good layout | fault |
 |---|---|---|---|---|
 | drc_clean | Magic drc(full), 0 | the kit's KLayout deck `sky130A_mr.drc`, feol + beol + offgrid groups, 236 rule categories | 0 errors | spacing: m1.2 (1) at the marked place, m1.3ab (1) |
-| lvs_match | Magic extraction + netgen, match | the kit's KLayout LVS deck `sky130.lvs` against the same schematic (written as SPICE elements), plus a census per device class | match; nfet 4 devices, 406 fingers, 2010.42 um; pfet 3, 18, 82.42 um; MIM 1010.68 um2; xhigh_po L 13.6 W 0.35: equal both sides | width: mismatch on XMD alone, W 1800/2000, 366/406 fingers |
-| guard_ring | guardring.py, PASS, 13.12 um | (1) Magic drc(full) latch-up and tap rules (LU.*, diff/tap.*, licon.16) on the GDS read back | 0 | guardring 408 LU.2, ring_far 336 LU.2, ring_ntap 408 LU.2 + 284 diff/tap.10 |
-| | | (2) `ktwin.py ring`: nets grown from the labels shape by shape, no netlist extractor; largest distance by branch and bound | PASS, 400 fingers, 13.115 um | FAIL on guardring, ringgap, ring_float, ring_ntap (400 fingers outside, 64.6 um) and ring_far (329 diffusions beyond 15 um, 26.41 um: guardring.py says 329 and 26.42) |
+| lvs_match | Magic extraction + netgen, match | the kit's KLayout LVS deck `sky130.lvs` against the same schematic (written as SPICE elements), plus a census per device class | match; nfet 4 devices, 486 fingers, 2410.42 um; pfet 4, 38, 182.42 um; MIM 1010.68 um2; xhigh_po L 13.6 W 0.35: equal both sides | width: mismatch on XMD alone, W 2160/2400, 438/486 fingers |
+| guard_ring | guardring.py, PASS, 13.01 um | (1) Magic drc(full) latch-up and tap rules (LU.*, diff/tap.*, licon.16) on the GDS read back | 0 | guardring 491 LU.2, ring_far 420 LU.2, ring_ntap 491 LU.2 + 358 diff/tap.10 |
+| | | (2) `ktwin.py ring`: nets grown from the labels shape by shape, no netlist extractor; largest distance by branch and bound | PASS, 480 fingers, 12.994 um | FAIL on guardring, ringgap, ring_float, ring_ntap (480 fingers outside, 82.9 um) and ring_far (420 diffusions beyond 15 um, 26.41 um: guardring.py says 420 and 26.42) |
 
 Left out of the KLayout DRC: the seal-ring group (no seal ring in a cell), the
 floating-metal group (optional, not a rule of the manual; it finds nothing here either)
 and the density deck (`met_min_ca_density.lydrc`, chip-level windows after fill). The
 deck found no error on the good layout that Magic does not, so no rule had to be left
 out of the comparison. The KLayout LVS deck is stricter on W than netgen (1 %): the
-schematic's XMD at 1995 um, one finger of 400 short, fails it. Its schematic side has
+schematic's XMD one finger short (milestone 1: 1995 of 2000 um) fails it. Its schematic side has
 the two detector caps joined as the layout has them. Magic sees neither ringgap nor
 ring_float (the substrate stays tapped within 15 um); the second ring check does.
 Runtime: KLayout DRC 12 s, KLayout LVS 11 s, Magic drc(full) 9 s per layout, ring check

@@ -10,7 +10,7 @@ Cells (one folder each, one sub-folder per view):
 
 | cell | what | state |
 |---|---|---|
-| `cells/rclamp` | RC-triggered rail clamp: 100 kOhm xhigh_po + 2 pF MIM detector, three-inverter chain, nfet_01v8 discharge device (W = 2000 um, L = 0.18) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, milestone 1: every clamp row met in both views at 15 corners and under 40-run mismatch; see `cells/rclamp/README.md` and `cells/rclamp/doc/hand_analysis.md` |
+| `cells/rclamp` | RC-triggered rail clamp: 100 kOhm xhigh_po + 2 pF MIM detector, three-inverter chain plus a one-stage fast path (pfet VX -> VG), nfet_01v8 discharge device (W = 2400 um, L = 0.25) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, milestone 1: every clamp row met in both views at 15 corners and under 40-run mismatch; see `cells/rclamp/README.md` and `cells/rclamp/doc/hand_analysis.md` |
 | sram8t | 8x8 8T SRAM | specification rows only (UNMET) |
 
 ## Prerequisites
@@ -172,8 +172,8 @@ One table per cell; one line per row and view; the 15 corners run left to right:
 
 ```
 row           view          limit     brief     ttm40  tt27  ...  sf85   ...  worst        margin  status
-leak_standby  extracted     <=500 nA  <=500 nA  0.00055  0.4404 ...  28.22  ...  28.22 @sf85  +94.4%  PASS
-leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  28.64  ...  28.64 @sf85  +94.3%  PASS
+leak_standby  extracted     <=500 nA  <=500 nA  0.0023   0.1916 ...  14.11  ...  14.11 @sf85  +97.2%  PASS
+leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  14.35  ...  14.35 @sf85  +97.1%  PASS
 ```
 - `limit` is the limit in force, `brief` the user's figure (they differ only with a written
   reason, by 2x at most, fixed at milestone 1: `spec/milestone1.limits`).

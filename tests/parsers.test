@@ -226,3 +226,16 @@ test search-note-not-a-problem {a bench's note naming a failed value is the figu
     set r [usrail::ngspice::parse "usrail note x: the next value failed\nx = 2\n" x]
     list [dict get $r problems] [dict get $r notes]
 } -result {{} {x {the next value failed}}}
+
+# search_pulse_stepbound.out: the pulse search at ttm40 (issue 9's design); its 2.5 A
+# transient crawled at 3.4 V until its step bound: that amplitude failed, 2 A stands.
+test ngspice-search-stepbound {in a search deck a transient stopped at its step bound is the value's failure, not a crash} -body {
+    set r [usrail::ngspice::parse [case_text ngspice search_pulse_stepbound.out] i_pulse_max]
+    list [dict get $r problems] [dict get $r figures i_pulse_max] [usrail::ngspice::figure_note $r i_pulse_max] \
+        [string match "*step bound of 20000*failure of the search*" [dict get $r note]]
+} -result {{} 2.000000e+00 {the next amplitude of the list failed} 1}
+
+test ngspice-stepbound-not-search {outside a search deck the same stop is still a failed run} -body {
+    set out [string map {"usrail search: a transient stopped short" "usrail search: a transient cut short"} [case_text ngspice search_pulse_stepbound.out]]
+    expr {[llength [dict get [usrail::ngspice::parse $out i_pulse_max] problems]] > 0}
+} -result 1

@@ -41,7 +41,7 @@ namespace eval xt {
     # 0.5 % for every figure; see cells/rclamp/README.md).
     variable sims {
         leak_standby     {bench twin/bench_leakage   measure i_dev_sum   corner sf85  tol 0.02}
-        rail_peak_v      {bench twin/bench_esd_pulse measure vpeak_twin  corner ssm40 tol 0.02}
+        rail_peak_v      {bench twin/bench_esd_pulse measure vpeak_twin  corner sfm40 tol 0.02}
         rail_peak_v_10pf {bench twin/bench_esd_pulse measure vpeak_twin  corner sfm40 tol 0.02}
         powerup_peak_i   {bench twin/bench_powerup   measure i_peak_twin corner sf85  tol 0.02}
         on_time_ss       {bench twin/bench_on_time   measure t_on_twin   corner ss85  tol 0.02}

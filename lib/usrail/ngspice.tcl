@@ -111,9 +111,17 @@ proc usrail::ngspice::parse {output wanted} {
     # guard's own stop when its condition fired, a stop for any other reason otherwise
     set guard [regexp {condition met:\s*stop\s+when} $output]
     # the step bound (`stop after N` accepted timepoints) ends a run that crawls on at
-    # ever smaller steps: it has not finished, so it gives no figure
+    # ever smaller steps: it has not finished, so it gives no figure. A search deck that
+    # says so takes only a value whose transient ran its whole window as a pass: there a
+    # stopped transient is that value's failure
+    set search [regexp -line {^usrail search: a transient stopped short of its window is a failure of its value\s*$} $output]
     if {[regexp {condition met:\s*stop\s+after\s+(\d+)} $output -> steps]} {
-        lappend problems "stopped at its step bound of $steps timepoints: the transient did not finish"
+        if {$search} {
+            set guard 1
+            set note "a transient stopped at its step bound of $steps timepoints counts as a failure of the search"
+        } else {
+            lappend problems "stopped at its step bound of $steps timepoints: the transient did not finish"
+        }
     }
     foreach line [split $output \n] {
         if {[string match "*Transient op finished successfully*" $line]} { set optran 1 }

@@ -25,6 +25,9 @@ stop when v(vdd) > @vrail_max@
 * a bound by count, not by time: each transient that crawls on at ever smaller steps
 * stops here and is reported as unfinished (no figure)
 stop after @max_steps@
+* said to the tool: a transient that ends short of its window (the guard, or the step
+* bound of a transient that crawls near the devices' runaway) is that amplitude's failure
+echo usrail search: a transient stopped short of its window is a failure of its value
 compose amps values @amp_list@
 let n_amps = length(amps)
 let i_pulse_max = 0

@@ -13,6 +13,22 @@ Cells (one folder each, one sub-folder per view):
 | `cells/rclamp` | RC-triggered rail clamp: 100 kOhm xhigh_po + 2 pF MIM detector, three-inverter chain plus a one-stage fast path (pfet VX -> VG), nfet_01v8 discharge device (W = 2400 um, L = 0.25) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, milestone 1: every clamp row met in both views at 15 corners and under 40-run mismatch; see `cells/rclamp/README.md` and `cells/rclamp/doc/hand_analysis.md` |
 | sram8t | 8x8 8T SRAM | specification rows only (UNMET) |
 
+### rclamp beyond the brief (issue 9), measured at 15 corners, both views
+- Peak rail under the brief's 1 A pulse, unpowered, no added capacitance: 2.422 V extracted
+  at the worst corner (sfm40; schematic 2.287 V @ssm40), under the 2.5 V design target,
+  from a one-stage fast path (a pfet from VDD to VG gated by VX) beside the chain; standby
+  leakage 14.1 nA at sf85 (worst mismatch run 14.35 nA), 9.8 nA at ff85.
+- Largest safe pulse (rail under 3.6 V for the whole 1 us window): 2 A at the cold corners,
+  1.5 A at the hot ones (extracted worst 1.5 A @ff85): the clamp lets go under the pulse's
+  tail and the rail climbs. The 2 A aim is not met hot.
+- Fastest safe 0 -> 1.2 V ramp (clamp current under 1 mA): 500 ns at the worst corners
+  (tt, ff, sf at 27 and 85 C), 50-200 ns cold: the brief's 1 us ramp has 2x in ramp rate.
+- Brown-out: after a 1 A pulse on the powered rail (supply behind 10 Ohm) the clamp holds
+  the rail below 1.0 V for 2.8-3.9 us and still draws 47-81 mA 2 us after the pulse: it
+  latches on. Not fixed here; see `cells/rclamp/README.md`, "Margins".
+- Glitch (0.3 V, 5 ns bump): 0.32 mA peak, capacitive; the gate never reaches 0.6 V.
+  B's capacitance to VSS: 60-78 fF extracted; 100 fF more still keeps the 1 us row.
+
 ## Prerequisites
 | needs | minimum, and why | on the machine image (`chip`) | `make setup` |
 |---|---|---|---|

@@ -203,39 +203,43 @@ amplitude search's 1 ns (2 ns moved ss85's figure from 2.5 to 3 A), its 1 us win
 still grows after 1.2x), and the release bench's 5 ns (10 ns sent the extracted ssm40 run
 into its runaway guard at 205 ns).
 
+Figures below: the full sign-off of issue 9's design (fast path, W = 2400, L = 0.25).
+
 - **release_i** (target <= 500 nA, the standby limit): the current the clamp cell draws
-  2 us after the peak of the 1 A pulse on the powered rail (supply 1.2 V behind 10 Ohm):
-  the supply's current plus the pulse's own 1.6 uA tail, which flows into the cell. Today
-  the clamp latches on: the chain, supplied by the rail it holds down, keeps VG at the rail
-  (0.86 V at ssm40, schematic) for as long as the supply lasts: 34-67 mA in the schematic
-  (worst 66.7 mA @sf27), 52.5 mA extracted at ssm40.
+  2 us after the peak of the 1 A pulse on the powered rail (supply 1.2 V behind 10 Ohm),
+  read by a 0 V source in series with the cell's VDD port. The clamp latches on: the
+  chain, supplied by the rail it holds down, keeps VG up, and at the drooped rail the
+  weak turn-off path (XP2 charging B and XCB) barely conducts: 47-81 mA schematic (worst
+  81 mA @sfm40), 47-74 mA extracted (worst @sfm40). Fails its target at every corner.
 - **brownout_t** (target <= 200 ns, the pulse's own length): integral of v(VDD) < 1.0 V over
   the run (to 4.01 us). A rail still low at the run's end gives a lower bound `*`; a run
-  stopped by the 3.9 V guard gives the time until the stop, also `*` (then release_i is
-  the current at the stop, marked, failing its target). Today 2.96-3.92 us schematic
-  (latched at 12 of 15 corners, worst 3.92 us* @sf27); extracted ssm40 3.85 us*.
+  stopped by the 3.9 V guard gives the time until the stop, also `*`. Schematic
+  3.0-3.94 us (worst 3.94 us* @tt27), extracted 2.8-3.92 us (worst 3.92 us* @ssm40):
+  a brown-out of the SRAM domain for microseconds.
 - **glitch_i** (target <= 1 mA) and **glitch_on_t** (target <= 5 ns): a 0.3 V triangle, 5 ns
   at its base, on a stiff 1.2 V rail. The current is all capacitive (C dV/dt of the
-  cell): 0.098-0.128 mA schematic (worst @fs85), 0.231 mA extracted at ssm40; the gate never
-  reaches 0.6 V: 0 ns.
+  cell): 0.13-0.17 mA schematic, 0.29-0.32 mA extracted (worst @ffm40); the gate never
+  reaches 0.6 V: 0 ns at every corner.
 - **ramp_fast_t** (target <= 200 ns): the fastest ramp of 1u 500n 200n 100n 50n 20n 10n
   keeping the peak under 1 mA; if even 1 us fails, 1 us marked as a lower bound (the
-  fastest safe ramp is slower still), never a fast, passing figure. Schematic 100-500 ns
-  (worst 500 ns at the ff, sf, fs85, tt corners); extracted ssm40 100 ns.
+  fastest safe ramp is slower still), never a fast, passing figure. Extracted: 500 ns at
+  the 27 and 85 C corners of tt, ff, sf and fs85, 50-200 ns cold: the brief's 1 us ramp
+  has a factor of 2 in ramp rate at the worst corner, not more.
 - **pulse_max_i** (target >= 2 A, the issue's aim): the largest amplitude of 1 1.5 2 2.5 3 A
   keeping the unpowered rail under 3.6 V for 1 us; the guard at 3.6 V is the failure
-  itself (below the devices' runaway). 0 if even 1 A fails; the largest listed, marked a
-  lower bound, if all pass. Schematic: 3 A* at 14 corners, 2.5 A at ss85 (3 A reaches
-  3.61 V at 10 ns); extracted ssm40 2.0 A (2.5 A passes 3.6 V).
+  itself (below the devices' runaway), and so is a transient that stalls at its step
+  bound. 0 if even 1 A fails; the largest listed, marked a lower bound, if all pass.
+  Schematic 2 A at 14 corners, 1.5 A at ss85; extracted 2 A cold, 1.5 A at tt85, ff85,
+  ss27, ss85, sf85, fs27, fs85: hot, the clamp lets go under the pulse and the rail climbs.
 - **b_cap_vss** (no limit): B's capacitance to VSS at the standby point, devices and
-  wiring (XN2's drain, XN3's gate, the extracted wiring): 35.9-37.2 fF schematic, 58.7 fF extracted at ssm40 (hrlc); the
-  extraction's own capacitors from B to VSS sum to 23.5 fF (nom), 34.2 fF (hrhc), 18.9 fF
-  (hrlc). ngspice lets a top-level element reach `xdut.b`: the listing shows the source's
-  and the devices' node as the same `xdut.b`, and the margin search's current rises with
-  the capacitor added there.
+  wiring (XN2's drain, XN3's gate, the extracted wiring): 36.5-37.8 fF schematic,
+  59.5-77.7 fF extracted (hrhc corners the highest). ngspice lets a top-level element
+  reach `xdut.b`: the listing shows the source's and the devices' node as the same
+  `xdut.b`, and the margin search's current rises with the capacitor added there.
 - **b_cap_margin** (target >= 50 fF): the largest capacitor of 10f 20f 50f 100f 200f 500f 1p
   2p added from xdut.b to ground that keeps the 1 us power-up under 1 mA; 0 if even 10 fF
-  fails. Schematic 100 fF at 85 C, 200 fF elsewhere; extracted ssm40 200 fF.
+  fails. 100 fF at 85 C, 200-500 fF elsewhere, both views: B may gain 100 fF more than
+  it has before the 1 us row fires.
 
 ### Twins of the figures (`bench/twin/`, `tests/xcheck.test`)
 Every simulated or computed figure of the table is measured a second time, formulated

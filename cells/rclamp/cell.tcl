@@ -27,6 +27,11 @@ param fast_w  100
 param fast_wf 5
 param fast_l  0.25
 param fast_nf [expr {int(round([param fast_w] / double([param fast_wf])))}]
+# Gate bleed XNB (issue 9, release): a diode-connected nfet VG -> VSS, one finger, so
+# VG charged above a drooped powered rail falls in tens of ns whatever the rail does
+# (doc/hand_analysis.md, "Release on a powered rail").
+param bleed_w 1
+param bleed_l 0.5
 
 # Planted faults, each built by the layout script's switch and caught only by its own
 # check, for the reason given (see lib/usrail/flow.tcl, "planted faults").

@@ -2,7 +2,7 @@
 #
 # Sourced by the usrail wrapper inside a batch Magic session on the sky130A kit.
 # The wrapper has set ::layout_param (discharge_w, discharge_nf, discharge_l, fast_wf,
-# fast_nf, fast_l, fault);
+# fast_nf, fast_l, bleed_w, bleed_l, fault);
 # this script draws `rclamp` in memory and leaves it as the edit cell.  The wrapper
 # writes and extracts it, so nothing here writes a file or quits.  Geometry helpers and
 # every design-rule number come from lib/layout (`package require layout`).
@@ -10,7 +10,8 @@
 # Floorplan (y grows upward):
 #   MIM caps C1 C2 (metal3/metal4), bottom plates via2-strapped to VSS2
 #   VSS2 rail (m1+m2)
-#   nfet row: XN1 XN2 XN3 XR (each in its generator p-tap ring)
+#   nfet row: XN1 XN2 XN3 XNB XR (each in its generator p-tap ring); XNB, the gate
+#     bleed (VG diode-connected to VSS), drops its gate and drain onto the VG track
 #   channel: metal2 signal tracks, metal3 VX track
 #   pfet row: XP1 XP2 XP3 (merged n-well, n-tap rings on VDD), XCB right of XP3,
 #     XPF (the fast path, VX -> VG) right of XCB, its drains tied to XP3's on metal2
@@ -421,6 +422,10 @@ proc rclamp::make_logic {} {
         set i [mos_info $c [expr {$kind eq "n" ? "ndc" : "pdc"}] [expr {$kind eq "n" ? "psc" : "nsc"}]]
         dict set d $name [dict merge $i [dict create cell $c]]
     }
+    # XNB, the gate bleed: one finger, gate pad at the bottom (towards the channel).
+    set c [make sky130_fd_pr__nfet_01v8 w [param bleed_w] l [param bleed_l] nf 1 guard 1 \
+        topc 0 botc 1 viagt 100]
+    dict set d XNB [dict merge [mos_info $c ndc psc] [dict create cell $c]]
     # XN2: 4 fingers of 2 um (w is per finger in the generator; netgen sums them).
     set c [make sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 4 guard 1 topc 0 botc 1 viagt 100]
     set i [fingers_info $c ndc 4]
@@ -534,10 +539,13 @@ proc rclamp::plan_x {dev} {
     if {$nx1 + [half_w $N1] + $sp > $nx2 - [half_w $N2]} {
         error "rclamp: XN1 and XN2 overlap"
     }
+    # XNB right of XN3, the resistor right of XNB
+    set NB [dict get $dev XNB]
+    set nxB [expr {$nx3 + [half_w $N3] + $sp + [half_w $NB]}]
     set rb [dict get $R bb]
     set r_len [expr {([lindex $rb 3] - [lindex $rb 1]) / 2.0}]
-    set rx [expr {$nx3 + [half_w $N3] + $sp + $r_len}]
-    dict set g px1 $px1; dict set g px2 $px2; dict set g px3 $px3
+    set rx [expr {$nxB + [half_w $NB] + $sp + $r_len}]
+    dict set g px1 $px1; dict set g px2 $px2; dict set g px3 $px3; dict set g nxB $nxB
     dict set g nx1 $nx1; dict set g nx2 $nx2; dict set g nx3 $nx3; dict set g rx $rx
     # C1 is mirrored so both top plates face the gap, capm.2a apart (plus a grid
     # step either side).
@@ -546,7 +554,9 @@ proc rclamp::plan_x {dev} {
     set c2x [expr {$c1x - 2 * [lindex [dict get $C cm] 0] + [rule capm.space] + 4 * [rule grid]}]
     dict set g c1x $c1x
     dict set g c2x $c2x
-    dict set g xc [expr {max($c2x + [lindex $cb 2], $rx + $r_len + 0.5 + $col_w)}]
+    # the resistor's ring metal1 reaches about 0.27 um past r_len; 0.6 keeps met1.3b's
+    # 0.28 to the VSS column's wide metal1 (0.5 left 0.27 once XNB pushed XR right)
+    dict set g xc [expr {max($c2x + [lindex $cb 2], $rx + $r_len + 0.6 + $col_w)}]
     return $g
 }
 
@@ -582,10 +592,11 @@ proc rclamp::plan_y {dev g blk} {
     set y_hi [expr {$y_lo + 0.7}]
     set nb [expr {$y_hi + 0.45}]
     set yt_n [expr {$nb + 2 * $r_thk}]
-    foreach i [list $N1 $N2 $N3] {
+    set NB [dict get $dev XNB]
+    foreach i [list $N1 $N2 $N3 $NB] {
         set yt_n [expr {max($yt_n, $nb - [lindex [dict get $i bb] 1] + [dict get $i rt])}]
     }
-    foreach k {1 2 3} {
+    foreach k {1 2 3 B} {
         dict set g ny$k [expr {$yt_n - [dict get [set N$k] rt]}]
     }
     dict set g y_lo $y_lo
@@ -650,6 +661,7 @@ proc rclamp::place_devices {dev g} {
         rect m1 [expr {$x - 1.0}] [expr {[dict get $g vdd_top] - 0.1}] [expr {$x + 1.0}] \
             [expr {[dict get $g py$k] + [dict get $dev XP$k rb]}]
     }
+    place [dict get $dev XNB cell] [dict get $g nxB] [dict get $g nyB]
     place [dict get $dev XR cell] [dict get $g rx] [dict get $g ry] 90
     place [dict get $dev C cell] [dict get $g c1x] [dict get $g cy] h
     place [dict get $dev C cell] [dict get $g c2x] [dict get $g cy]
@@ -728,6 +740,7 @@ proc rclamp::draw_inv3 {dev g blk} {
     set vgx3 [expr {$px3 + 0.65}]
     vwire m2 $vgx3 [expr {$yc3 + 0.5}] $y_lo $sig_hw
     hwire m2 $vgx3 $dn3 $y_lo $sig_hw
+    draw_bleed $dev $g $dn3
     # VG from the discharge gate on metal3, landing on XP3's VG band
     set vg3y [expr {$yc3 + 1.2}]
     vwire m3 [dict get $blk vgx] [dict get $blk vgy] $vg3y $m3_hw
@@ -736,6 +749,31 @@ proc rclamp::draw_inv3 {dev g blk} {
     net_label VG m3 [expr {([dict get $blk vgx] + $px3 - 0.5) / 2.0}] $vg3y
     dict set g vg_band [list $x3e $yc3 $h3]
     return $g
+}
+
+# XNB, the gate bleed (VG diode-connected to VSS): source up to its ring (VSS); drain
+# (via1, metal2) and gate pad (metal1, via1) each down to the VG track, which runs on
+# from XN3's drain at x_from.
+proc rclamp::draw_bleed {dev g x_from} {
+    variable sig_hw
+    set NB [dict get $dev XNB]
+    set nx [dict get $g nxB]; set ny [dict get $g nyB]
+    set y_lo [dict get $g y_lo]
+    source_tie [expr {$nx + [dict get $NB sl]}] [expr {$ny + [dict get $NB sy]}] \
+        [expr {$ny + [dict get $NB rt]}]
+    set dx [expr {$nx + [dict get $NB sr]}]
+    set dy [expr {$ny + [dict get $NB sy]}]
+    strip_via $dx $dy
+    vwire m2 $dx $dy $y_lo $sig_hw
+    set gx [expr {$nx + [dict get $NB px]}]
+    gate_wire $gx [expr {$ny + [dict get $NB py]}] $y_lo [pad_hw]
+    via_at via1 $gx $y_lo
+    hwire m2 $x_from [expr {max($dx, $gx)}] $y_lo $sig_hw
+    # one metal2 patch over the gate's via1 and the drain wire: a short L leaves them
+    # closer than met2.2 with a notch between
+    set hp [expr {[col_metal_w via1] / 2.0}]
+    rect m2 [expr {min($gx, $dx) - $hp}] [expr {$y_lo - $hp}] [expr {max($gx, $dx) + $hp}] \
+        [expr {$y_lo + $hp}]
 }
 
 # XPF, the fast path (a pfet from VDD to VG gated by VX): strapped in halves as XP3

@@ -19,6 +19,14 @@
 * VX = VDD and it is off; on the 1 us ramp VX lags 0.24-0.28 V, deep enough in
 * subthreshold that XN3 holds VG low; as VX recovers it turns off, and the chain
 * (XP3, then XN3's slow pull-down) sets the on-time as before.
+* XNB, the gate bleed (issue 9, release on a powered rail): a diode-connected nfet from
+* VG to VSS. On a powered rail the pulse leaves VG charged above the rail it then pulls
+* down (XPF charged it at the pulse's peak); XN3's gate is B, which sits at that drooped
+* rail (0.4-0.7 V), so XN3 alone took microseconds and the rail stayed browned out. XNB's
+* drive is VG itself, not the rail: it bleeds VG down to about a threshold in tens of ns,
+* the rail comes back and XN3 finishes. In standby (VG = 0) it is off; while the chain
+* holds VG at the rail it costs XP3 tens of uA. The on-time is now the chain's hold
+* (VX to inv1's trip, then XP2 recharging B until XP3 lets go), not XN3's slow discharge.
 * usrail adds each MOS its diffusion geometry (AD/AS/PD/PS from w and nf) when it renders
 * this template, so the schematic carries junction capacitance and leakage.
 
@@ -38,6 +46,8 @@ XCB  B   VDD    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * inv3: B -> VG, strong pull-up for fast turn-on, weak pull-down holds VG low in standby
 XP3  VG  B  VDD VDD sky130_fd_pr__pfet_01v8 w=80   l=0.25 nf=16
 XN3  VG  B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+* gate bleed: gate and drain on VG
+XNB  VG  VG VSS VSS sky130_fd_pr__nfet_01v8 w=@bleed_w@ l=@bleed_l@
 * fast path: one stage from the detector to the gate, in parallel with the chain
 XPF  VG  VX VDD VDD sky130_fd_pr__pfet_01v8 w=@fast_w@ l=@fast_l@ nf=@fast_nf@
 * discharge device, total width @discharge_w@ um in @discharge_nf@ fingers

@@ -28,10 +28,11 @@ param fast_wf 5
 param fast_l  0.25
 param fast_nf [expr {int(round([param fast_w] / double([param fast_wf])))}]
 # Gate bleed XNB (issue 9, release): a diode-connected nfet VG -> VSS, one finger, so
-# VG charged above a drooped powered rail falls in tens of ns whatever the rail does
-# (doc/hand_analysis.md, "Release on a powered rail").
-param bleed_w 1
-param bleed_l 0.5
+# VG left above a drooped powered rail falls whatever the rail does; weak enough that an
+# unpowered 2 A pulse's tail is still held for its 1 us (doc/hand_analysis.md, "Release
+# on a powered rail": 1/0.5 releases in tens of ns but lets the tail through).
+param bleed_w 0.42
+param bleed_l 4
 
 # Planted faults, each built by the layout script's switch and caught only by its own
 # check, for the reason given (see lib/usrail/flow.tcl, "planted faults").

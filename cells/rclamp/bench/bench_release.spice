@@ -18,6 +18,13 @@ Xdut vcell 0 rclamp
 Vsup vsup 0 dc @vdd@
 Rsup vsup vdd @rsup@
 Besd  0 vdd i = (time < @esd_rise@) ? @esd_peak@*time/@esd_rise@ : @esd_peak@*exp(-(time-@esd_rise@)/@esd_decay@)
+* Gear integration: once the clamp lets go, i(vcell) is the charging current of the cell's
+* few pF with the rail settled, and the trapezoidal rule rings on it from step to step at
+* 5 ns (measured, schematic tt27 back in standby: samples alternating +-90 uA around 1.5 us,
+* i_release 28.6 uA where the mean over 1.9-2.1 us is -13 nA); gear damps that ringing
+* and reads -14 nA at the release time, the cell's leakage. A latched clamp reads the same
+* tens of mA either way.
+.option method=gear
 
 .control
 set num_threads=1

@@ -416,7 +416,7 @@ proc rclamp::make_logic {} {
     set n {nfet_01v8 topc 0 botc 1 viagt 100}
     set p {pfet_01v8 topc 1 botc 0 viagb 100}
     set d [dict create]
-    foreach {name kind w l} {XP1 p 2 0.25  XP2 p 0.42 4  XN1 n 2 0.15  XN3 n 0.42 8} {
+    foreach {name kind w l} {XP1 p 2 0.25  XP2 p 0.42 4  XN1 n 2 0.15  XN3 n 0.42 3} {
         set spec [set $kind]
         set c [make sky130_fd_pr__[lindex $spec 0] w $w l $l nf 1 guard 1 {*}[lrange $spec 1 end]]
         set i [mos_info $c [expr {$kind eq "n" ? "ndc" : "pdc"}] [expr {$kind eq "n" ? "psc" : "nsc"}]]
@@ -883,7 +883,11 @@ proc rclamp::draw_cb {dev g} {
         [dict get $g nx3] + [dict get $dev XN3 ph] - 0.4)}]
     set by [expr {[dict get $g ny3] + [dict get $dev XN3 py]}]
     stack m1 m4 $bx $by
-    vwire m4 $bx [expr {$y + ([lindex $cm 1] + [lindex $cm 3]) / 2.0}] $by $m3_hw
+    set cx [expr {$x + ([lindex $cm 0] + [lindex $cm 2]) / 2.0}]
+    set cy [expr {$y + ([lindex $cm 1] + [lindex $cm 3]) / 2.0}]
+    vwire m4 $bx $cy $by $m3_hw
+    # a short XN3 (L = 3) leaves its pad left of the plate: metal4 across to the centre
+    if {$bx < $cx} { hwire m4 [expr {$bx - $m3_hw}] $cx $cy $m3_hw }
 }
 
 # ---------------------------------------------------------------- planted faults

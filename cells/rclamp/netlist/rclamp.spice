@@ -21,12 +21,14 @@
 * (XP3, then XN3's slow pull-down) sets the on-time as before.
 * XNB, the gate bleed (issue 9, release on a powered rail): a diode-connected nfet from
 * VG to VSS. On a powered rail the pulse leaves VG charged above the rail it then pulls
-* down (XPF charged it at the pulse's peak); XN3's gate is B, which sits at that drooped
-* rail (0.4-0.7 V), so XN3 alone took microseconds and the rail stayed browned out. XNB's
-* drive is VG itself, not the rail: it bleeds VG down to about a threshold in tens of ns,
-* the rail comes back and XN3 finishes. In standby (VG = 0) it is off; while the chain
-* holds VG at the rail it costs XP3 tens of uA. The on-time is now the chain's hold
-* (VX to inv1's trip, then XP2 recharging B until XP3 lets go), not XN3's slow discharge.
+* down (XPF charged it at the pulse's peak, then turned off); XN3's gate is B, which sits
+* at that drooped rail (0.4-0.7 V), so with XN3 alone VG stayed near 1 V for microseconds
+* and held the rail at 0.4-0.7 V: the latch-on. XNB's drive is VG itself, not the rail:
+* it bleeds VG towards a threshold, the rail comes back, and XN3 (now L = 3, 2.7x the
+* old 0.42/8) finishes. Both are kept weak on purpose: an unpowered pulse's tail (2 A:
+* 10 mA still flowing at 800 ns) needs VG held near 0.7 V for about 1 us; 1/0.5 for XNB
+* or 0.42/2 for XN3 let the 2 A tail push the rail past 3.6 V (doc/hand_analysis.md).
+* In standby (VG = 0) XNB is off. The on-time at 1.2 V is now about 0.8-1.6 us.
 * usrail adds each MOS its diffusion geometry (AD/AS/PD/PS from w and nf) when it renders
 * this template, so the schematic carries junction capacitance and leakage.
 
@@ -45,7 +47,7 @@ XN2  B   A  VSS VSS sky130_fd_pr__nfet_01v8 w=8    l=0.15 nf=4
 XCB  B   VDD    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * inv3: B -> VG, strong pull-up for fast turn-on, weak pull-down holds VG low in standby
 XP3  VG  B  VDD VDD sky130_fd_pr__pfet_01v8 w=80   l=0.25 nf=16
-XN3  VG  B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
+XN3  VG  B  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3
 * gate bleed: gate and drain on VG
 XNB  VG  VG VSS VSS sky130_fd_pr__nfet_01v8 w=@bleed_w@ l=@bleed_l@
 * fast path: one stage from the detector to the gate, in parallel with the chain

@@ -39,7 +39,7 @@ test cli-sweep-1 {sweep without values says how to call it} -body {
 
 test cli-sweep-2 {sweep of a parameter the cell does not have} -body {
     usrail_cli sweep rclamp discharge_x 1,2 --layout no
-} -result {1 {usrail: cell rclamp has no parameter 'discharge_x' (known: discharge_w, discharge_wf, discharge_l, discharge_nf, fast_w, fast_wf, fast_l, fast_nf)}}
+} -result {1 {usrail: cell rclamp has no parameter 'discharge_x' (known: discharge_w, discharge_wf, discharge_l, discharge_nf, fast_w, fast_wf, fast_l, fast_nf, bleed_w, bleed_l)}}
 
 test cli-cornerset-1 {--corners takes corner-set names} -body {
     usrail::spec::select_corners [usrail::spec::load] ci,tt85

@@ -79,7 +79,7 @@ test cell-params-2 {an override moves W, and nf follows it} -body {
 test cell-params-3 {an override of an unknown parameter is a one-line error} -body {
     catch {usrail::cell::load rclamp {discharge_x 3}} msg
     set msg
-} -result {usrail: cell rclamp has no parameter 'discharge_x' (known: discharge_w, discharge_wf, discharge_l, discharge_nf, fast_w, fast_wf, fast_l, fast_nf)}
+} -result {usrail: cell rclamp has no parameter 'discharge_x' (known: discharge_w, discharge_wf, discharge_l, discharge_nf, fast_w, fast_wf, fast_l, fast_nf, bleed_w, bleed_l)}
 
 test cell-wires-1 {rclamp declares its two wiring figures} -body {
     dict get [usrail::cell::load rclamp] wires
@@ -101,4 +101,4 @@ test cell-schematic-1 {every MOS of the rendered rclamp schematic has its diffus
     set mos [regexp -all -line {^X\S+\s.*sky130_fd_pr__[np]fet_01v8} $text]
     set geo [regexp -all -line {^X\S+\s.*sky130_fd_pr__[np]fet_01v8.* ad=\S+ as=\S+ pd=\S+ ps=\S+$} $text]
     list $mos [expr {$mos == $geo}] [regexp {@} $text]
-} -result {8 1 0}
+} -result {9 1 0}

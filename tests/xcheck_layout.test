@@ -284,13 +284,14 @@ test xcheck-lvs-good {KLayout's kit LVS deck: the sign-off GDS matches the schem
         [xc::signoff_figure lvs lvs_match]
 } -result {match 4 {} {} 1}
 
-# nfet_01v8: XMD (480 fingers, 2400 um, L 0.25), XN2 (4, 8 um), XN1 (2 um), XN3 (0.42 um, L 8)
+# nfet_01v8: XMD (480 fingers, 2400 um, L 0.25), XN2 (4, 8 um), XN1 (2 um), XN3 (0.42 um,
+# L 3), XNB (0.42 um, L 4: the gate bleed of issue 9's release)
 test xcheck-lvs-census {the census counts the discharge device's 480 fingers and 2400 um on both sides} -body {
     set c [dict get [xc::klvs lvs/good] census SKY130_FD_PR__NFET_01V8]
     lmap side {layout schematic} {
         list [dict get $c $side devices] [dict get $c $side fingers] [dict get $c $side size] [dict get $c $side l]
     }
-} -result {{4 486 2410.42 0.15,0.25,8} {4 486 2410.42 0.15,0.25,8}}
+} -result {{5 487 2410.84 0.15,0.25,3,4} {5 487 2410.84 0.15,0.25,3,4}}
 
 test xcheck-lvs-width {the width fault: the deck fails on XMD alone, 48 fingers and 240 um short} -body {
     set d [xc::klvs lvs/width]

@@ -13,7 +13,8 @@ estimate of every binding row is in `doc/hand_analysis.md` (milestone 1).
 | inv1 XP1/XN1 | pfet / nfet_01v8 | 2/0.25, 2/0.15 | trip near mid-rail: a 1 us ramp lags VX only 0.24 V |
 | inv2 XP2/XN2 | pfet / nfet_01v8 | 0.42/4, 8/0.15 (nf 4) | strong fall (turn-on), weak rise (turn-off delay) |
 | XCB | cap_mim_m3_1 | 5 x 5 um, 53 fF, B to VDD | delay cap; tied to VDD it also drags B up with a slow ramp |
-| inv3 XP3/XN3 | pfet / nfet_01v8 | 80/0.25 (nf 16), 0.42/8 | holds the gate on for the on-time; weak hold-down |
+| inv3 XP3/XN3 | pfet / nfet_01v8 | 80/0.25 (nf 16), 0.42/3 | holds the gate on for the on-time; weak hold-down (0.42/8 before issue 9's release fix) |
+| gate bleed XNB | nfet_01v8 | 0.42/4, gate and drain on VG, source VSS | lets go of a powered rail: VG left above the drooped rail falls by its own drive, not the rail's (issue 9, `doc/hand_analysis.md`, "Release on a powered rail") |
 | fast path XPF | pfet_01v8 | 100/0.25 (nf 20), VDD to VG, gate VX | one stage: drives the discharge gate as soon as the rail passes \|Vtp\| (issue 9) |
 | discharge | nfet_01v8 | W = 2400 um, L = 0.25, 480 fingers of 5 um | sized by sweep (below) |
 | guard ring | drawn p-tap ring, VSS | around the discharge device | latch-up; checked by `guardring.py` |
@@ -205,15 +206,19 @@ into its runaway guard at 205 ns).
 
 - **release_i** (target <= 500 nA, the standby limit): the current the clamp cell draws
   2 us after the peak of the 1 A pulse on the powered rail (supply 1.2 V behind 10 Ohm):
-  the supply's current plus the pulse's own 1.6 uA tail, which flows into the cell. Today
-  the clamp latches on: the chain, supplied by the rail it holds down, keeps VG at the rail
-  (0.86 V at ssm40, schematic) for as long as the supply lasts: 34-67 mA in the schematic
-  (worst 66.7 mA @sf27), 52.5 mA extracted at ssm40.
+  the supply's current plus the pulse's own 1.6 uA tail, which flows into the cell. Before
+  the gate bleed XNB the clamp latched on: not the chain (A never fired), but VG left at
+  1.3-1.6 V by the fast path with only XN3 to discharge it, and XN3's gate B sits at the
+  drooped rail: 48-81 mA in the schematic, 52.5 mA extracted at ssm40. With XNB (0.42/4)
+  and XN3 0.42/3: -74 to +4.6 nA schematic, all 15 corners (extracted: doc/hand_analysis.md).
+  The bench integrates with gear: with the trapezoidal rule the settled cell's capacitive
+  current rang +-90 uA from step to step at 5 ns, which a point sample cannot average.
 - **brownout_t** (target <= 200 ns, the pulse's own length): integral of v(VDD) < 1.0 V over
   the run (to 4.01 us). A rail still low at the run's end gives a lower bound `*`; a run
   stopped by the 3.9 V guard gives the time until the stop, also `*` (then release_i is
-  the current at the stop, marked, failing its target). Today 2.96-3.92 us schematic
-  (latched at 12 of 15 corners, worst 3.92 us* @sf27); extracted ssm40 3.85 us*.
+  the current at the stop, marked, failing its target). Before XNB 3.0-3.94 us schematic
+  (lower bounds at 9 of 15 corners); extracted ssm40 3.85 us*. With XNB: 0 ns at all 15
+  corners, schematic (the rail never goes under 1.0 V).
 - **glitch_i** (target <= 1 mA) and **glitch_on_t** (target <= 5 ns): a 0.3 V triangle, 5 ns
   at its base, on a stiff 1.2 V rail. The current is all capacitive (C dV/dt of the
   cell): 0.098-0.128 mA schematic (worst @fs85), 0.231 mA extracted at ssm40; the gate never
@@ -344,7 +349,7 @@ fault of its figure. Runs go 3 at a time in `build/rclamp/twin/{drc,lvs,latchup,
 | figure | sign-off | twin | good layout | fault |
 |---|---|---|---|---|
 | drc_clean | Magic drc(full), 0 | the kit's KLayout deck `sky130A_mr.drc`, feol + beol + offgrid groups, 236 rule categories | 0 errors | spacing: m1.2 (1) at the marked place, m1.3ab (1) |
-| lvs_match | Magic extraction + netgen, match | the kit's KLayout LVS deck `sky130.lvs` against the same schematic (written as SPICE elements), plus a census per device class | match; nfet 4 devices, 486 fingers, 2410.42 um; pfet 4, 38, 182.42 um; MIM 1010.68 um2; xhigh_po L 13.6 W 0.35: equal both sides | width: mismatch on XMD alone, W 2160/2400, 438/486 fingers |
+| lvs_match | Magic extraction + netgen, match | the kit's KLayout LVS deck `sky130.lvs` against the same schematic (written as SPICE elements), plus a census per device class | match; nfet 5 devices, 487 fingers, 2410.84 um (with XNB; not rerun since); pfet 4, 38, 182.42 um; MIM 1010.68 um2; xhigh_po L 13.6 W 0.35: equal both sides | width: mismatch on XMD alone, W 2160/2400, 439/487 fingers |
 | guard_ring | guardring.py, PASS, 13.01 um | (1) Magic drc(full) latch-up and tap rules (LU.*, diff/tap.*, licon.16) on the GDS read back | 0 | guardring 491 LU.2, ring_far 420 LU.2, ring_ntap 491 LU.2 + 358 diff/tap.10 |
 | | | (2) `ktwin.py ring`: nets grown from the labels shape by shape, no netlist extractor; largest distance by branch and bound | PASS, 480 fingers, 12.994 um | FAIL on guardring, ringgap, ring_float, ring_ntap (480 fingers outside, 82.9 um) and ring_far (420 diffusions beyond 15 um, 26.41 um: guardring.py says 420 and 26.42) |
 

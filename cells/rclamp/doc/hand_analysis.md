@@ -8,7 +8,8 @@ circuit figures are not.
 
 Design (issue 9): detector R = 100 kOhm (xhigh_po, l = 13.6) and C = 2 x 1.0 pF MIM,
 tau = 200 ns nominal; chain inv1 (2/0.25 p, 2/0.15 n), inv2 (0.42/4 p, 8/0.15 n), inv3
-(80/0.25 p in 16 fingers, 0.42/8 n), XCB 53 fF from B to VDD; fast path XPF, a pfet from
+(80/0.25 p in 16 fingers, 0.42/3 n; 0.42/8 before the release fix), gate bleed XNB (0.42/4
+n, gate and drain on VG), XCB 53 fF from B to VDD; fast path XPF, a pfet from
 VDD to VG gated by VX, 100/0.25 in 20 fingers; discharge nfet_01v8 W = 2400 um, L = 0.25,
 480 fingers of 5 um. (Milestone 1 had no XPF and W = 2000 um, L = 0.18, 400 fingers; its
 figures are kept below where they explain the change.)
@@ -186,6 +187,94 @@ tenth of it.
 Limit: confirmed at 300 ns (8x margin). No revision. A long on-time is harmless for an
 unpowered ESD event; on a powered rail it is a brown-out risk, which the powered-event
 stretch rows of a later issue measure.
+
+Issue 9, release (next section): XN3 is now 0.42/3 (2.7x the current of 0.42/8) and the
+gate bleed XNB (0.42/4, gate and drain on VG) discharges VG beside it, so step 3 is
+  t3 = 6.2 pF x 0.6 V / (2.7 x 1.6 uA + about 3 uA of XNB at VG 0.6-1.2 V) = 0.5 us
+  t_on = t1 + t2 + t3 = 0.7 us at ss 85 C
+Measured (schematic): 0.96 us at ss 85 C, 1.05 us ss 27 C, 1.29 us ss -40 C (before:
+2.24, 2.24, 2.39 us); extracted and mismatch: see "Release on a powered rail".
+
+## Release on a powered rail (issue 9, stretch rows release_i <= 500 nA, brownout_t <= 200 ns)
+bench_release: the rail at 1.2 V behind 10 Ohm, the brief's 1 A pulse on top (0 -> 1 A in
+10 ns, 150 ns decay), from the powered operating point.
+
+### What held the rail down (measured before the change, schematic)
+Not the chain. At every one of the 15 corners A stays below 0.05 V through the whole run
+(VX starts at 1.2 V, the rail peaks at 2.6-2.8 V, so VX never falls below inv1's trip,
+about 0.4 x VDD; at 2 A, rail 2.9-3.2 V, still below 0.05 V at the six corners tried), so B is
+never pulled low and XP3 never turns on. What turns the gate on is XPF: its gate VX
+lags the pulse by about 1.2 V, it charges VG to 1.3-1.6 V, and it is off by 50-100 ns,
+when VX is within |Vtp| of the falling rail. After that VG has no pull-up
+and one pull-down, XN3, whose gate is B; B rides with the rail through XCB (B - VDD =
++0.06 to +0.26 V at 300 ns). The rail falls below VG (the 2400 um device at VG = 1.4 V
+takes far more than the 120 mA the supply can give through 10 Ohm), so XN3's drive is the
+drooped rail itself, 0.3-0.7 V, and the loop closes: VG high -> rail low -> XN3 starved ->
+VG stays high.
+
+  ssm40, schematic    t = 300 ns         t = 2 us
+  VDD                 0.38 V             0.45 V
+  VX / A / B          0.88 / 0.00 / 0.64 0.45 / 0.04 / 0.65
+  VG                  1.17 V             0.95 V
+  XN3's current       2.4 nA (500 ns)    23 nA
+
+Estimate of the hold: VG must fall from about 1.2 V to about 0.6 V (where the device's
+current at a 1 V rail drops under the supply's 20 mA) against C_G = 6.2 pF, with XN3 at a
+0.45 V gate giving 10-50 nA: t = 6.2 pF x 0.6 V / 30 nA = 120 us. Measured: VG fell 0.22 V
+in 1.7 us (ssm40; the reverse leakage of XP3 and XPF into the low rail helps XN3), the
+rail stayed at 0.38-0.72 V, release_i 48-81 mA and brownout_t 3.0-3.94 us (at 9 of 15 corners
+still below 1.0 V at the run's end). The latch is VG's stored charge plus a rail-powered
+pull-down, not a held chain; the brief's suspect (XP2 too weak to recharge B at a drooped
+rail) would bite only if the chain fired, which this pulse does not do.
+
+### The change: a pull-down driven by VG itself
+XNB, a diode-connected nfet from VG to VSS: its drive is VG, 0.5-1 V above the drooped
+rail, so it keeps conducting while the rail is low; in standby VG = 0 and it is off.
+Then XN3, with B back at the recovered rail, finishes. How strong:
+
+- too strong (1/0.5, tried first): VG falls to a threshold in tens of ns and the
+  powered rail never drops under 1.0 V, but the clamp also lets go of an UNPOWERED pulse
+  while its tail still flows. At 2 A the tail is 10 mA at 800 ns, and the 2400 um device
+  needs VG near 0.7 V to take it at under 3.6 V (measured fs 27 C: 8.9 mA at VG = 0.72 V,
+  3.2 V). With 1/0.5 the rail passed 3.6 V within the 1 us window at every corner tried
+  at 2 A, and at fs 27 and fs 85 C even at 1 A (the search's figure fell to 0 there).
+- too weak (0.42/4 with XN3 kept at 0.42/8): the 2 A tail is held, but VG lingers near a
+  threshold: brownout 0.4-1.2 us (27-85 C), release_i up to 0.4 mA at fs 85 C.
+- chosen: XNB 0.42/4 and XN3 0.42/3. The bleed at VG = 1.2-1.5 V is about 3-6 uA (VG
+  falls about 0.7 V/us from 1.5 V), slowing as VG nears a threshold, which is what holds
+  an unpowered tail; once the rail is back, XN3 at 2.7x its old strength takes VG to 0.
+
+Estimate for the chosen sizes: the pulse itself keeps the rail up while it exceeds what
+the device takes at a 1 V rail; with VG falling at about 0.7 V/us from 1.5 V, VG is near
+0.9 V at 1 us, where the pulse is down to 3 mA and the rail would droop. Whether it
+droops is a matter of tens of mV of VG (the device's subthreshold slope), so the estimate
+gives no more than "borderline, corner-dependent": it is the measurement that decides.
+
+Measured (schematic, all 15 corners): brownout_t 0 ns everywhere (the rail never goes
+below 1.0 V), release_i -74 to +4.6 nA (the cell's leakage, back in standby; negative: the
+rail still settling by microvolts); before: 3.0-3.94 us and 48-81 mA. Extracted: see the
+table below.
+
+EXTRACTED_TABLE
+
+Cost: the on-time at ss falls from 2.24-2.39 us to 0.96-1.29 us (schematic; the 300 ns
+floor keeps a 3x margin, see the on-time section); everything else binding is unchanged to
+the digits printed (XNB adds one finger, 0.42 um, to the leakage: no change at 13.2 nA);
+b_cap_vss falls from 37 to 23 fF (XN3's gate is shorter), b_cap_margin unchanged (100 fF
+at 85 C).
+
+### Where the stretch targets stop
+brownout_t <= 200 ns and release_i <= 500 nA are met at every corner in the schematic with
+margin in time but not in sizing: at 0.42/4 + 0.42/2 the 2 A tail failed again at fs, at
+0.42/4 + 0.42/4 brownout came back at fs 85 C (0.96 us, release_i 0.53 uA). The floor is
+physical: a clamp that sees only its rail cannot tell the supply's current through 10 Ohm
+from a pulse's tail, both a few tens of mA into a rail the device holds down. Holding an
+unpowered tail for about 1 us (pulse_max_i, 2 A) and letting go of a powered rail within
+200 ns ask for the same VG at the same time; the bleed is set where both pass by a margin
+of one L step. A larger powered event (one that fires the chain: VX below about 0.4 x the
+rail, a rail above about 3 V from 1.2 V) would bring back the brief's mechanism (XP3 held
+on, XP2 recharging B from a drooped rail); it was not seen at 2 A on the powered rail
+and is not covered by a row.
 
 ## Area (brief <= 0.015 mm2)
 - discharge device: 480 fingers at a 0.55 um pitch (L 0.25 plus a contacted S/D 0.30) is

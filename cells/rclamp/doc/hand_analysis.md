@@ -255,17 +255,31 @@ below 1.0 V), release_i -74 to +4.6 nA (the cell's leakage, back in standby; neg
 rail still settling by microvolts); before: 3.0-3.94 us and 48-81 mA. Extracted: see the
 table below.
 
-EXTRACTED_TABLE
+Extracted (RC extraction, all 15 corners; sign-off run of this design with the stretch
+searches pulse_max_i, ramp_fast_t, b_cap_* and rail_peak_v_10pf left out, see below):
+
+| figure | before (issue 9 design) | after, schematic worst | after, extracted worst |
+|---|---|---|---|
+| release_i | 48-81 mA schematic, 52.5 mA extracted ssm40 | 4.6 nA @ss85 | 154 nA @ss85 (all others -108 to +2.3 nA) |
+| brownout_t | 3.0-3.94 us schematic, 3.85 us* extracted ssm40 | 0 ns, every corner | 619 ns @ss85; 0 ns at the other 14 |
+| on_time_ss | 2.24 us schematic, 2.455 us extracted ss85 | 964 ns @ss85 (mm worst 944 ns) | 1095 ns @ss85 (mm worst 1064 ns) |
+
+The extracted ss85 run is the one that misses brownout_t: its rail spends 0.62 us below
+1.0 V and then comes back (release_i 154 nA, back in standby). Not probed further; read as
+the "borderline, corner-dependent" case of the estimate (hot, slow XNB and XN3, and the
+extraction's wiring on the gate).
 
 Cost: the on-time at ss falls from 2.24-2.39 us to 0.96-1.29 us (schematic; the 300 ns
-floor keeps a 3x margin, see the on-time section); everything else binding is unchanged to
-the digits printed (XNB adds one finger, 0.42 um, to the leakage: no change at 13.2 nA);
+floor keeps a 3x margin, see the on-time section); the other binding rows, extracted worst
+after (before): leakage 14.11 nA @sf85, mismatch worst 14.31 nA (14.1, 14.35); peak rail
+2.427 V @sfm40 (2.422 V); power-up 8.2 uA @sf85, mismatch worst 7.8 uA @ff85 (11.6, 9.9);
+area 0.005635 mm2 (same); DRC 0, LVS match, ring pass, 9 of 9 faults caught;
 b_cap_vss falls from 37 to 23 fF (XN3's gate is shorter), b_cap_margin unchanged (100 fF
 at 85 C).
 
 ### Where the stretch targets stop
-brownout_t <= 200 ns and release_i <= 500 nA are met at every corner in the schematic with
-margin in time but not in sizing: at 0.42/4 + 0.42/2 the 2 A tail failed again at fs, at
+release_i <= 500 nA is met at every corner in both views; brownout_t <= 200 ns at every
+corner in the schematic and at 14 of 15 extracted (ss85: 619 ns). The sizing has no slack: at 0.42/4 + 0.42/2 the 2 A tail failed again at fs, at
 0.42/4 + 0.42/4 brownout came back at fs 85 C (0.96 us, release_i 0.53 uA). The floor is
 physical: a clamp that sees only its rail cannot tell the supply's current through 10 Ohm
 from a pulse's tail, both a few tens of mA into a rail the device holds down. Holding an

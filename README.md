@@ -10,7 +10,7 @@ Cells (one folder each, one sub-folder per view):
 
 | cell | what | state |
 |---|---|---|
-| `cells/rclamp` | RC-triggered rail clamp: 100 kOhm xhigh_po + 2 pF MIM detector, three-inverter chain plus a one-stage fast path (pfet VX -> VG), nfet_01v8 discharge device (W = 2400 um, L = 0.25) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, milestone 1: every clamp row met in both views at 15 corners and under 40-run mismatch; see `cells/rclamp/README.md` and `cells/rclamp/doc/hand_analysis.md` |
+| `cells/rclamp` | RC-triggered rail clamp: 100 kOhm xhigh_po + 2 pF MIM detector, three-inverter chain plus a one-stage fast path (pfet VX -> VG) and a gate bleed (diode-connected nfet VG -> VSS: lets go of a powered rail), nfet_01v8 discharge device (W = 2400 um, L = 0.25) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, milestone 1: every clamp row met in both views at 15 corners and under 40-run mismatch; see `cells/rclamp/README.md` and `cells/rclamp/doc/hand_analysis.md` |
 | sram8t | 8x8 8T SRAM | specification rows only (UNMET) |
 
 ## Prerequisites

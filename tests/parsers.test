@@ -239,3 +239,12 @@ test ngspice-stepbound-not-search {outside a search deck the same stop is still 
     set out [string map {"usrail search: a transient stopped short" "usrail search: a transient cut short"} [case_text ngspice search_pulse_stepbound.out]]
     expr {[llength [dict get [usrail::ngspice::parse $out i_pulse_max] problems]] > 0}
 } -result 1
+
+test ngspice-search-timestep {in a search deck a transient aborted by "Timestep too small" is the value's failure; outside one it is a failed run} -body {
+    set text [case_text ngspice search_pulse_timestep.out]
+    set r [usrail::ngspice::parse $text i_pulse_max]
+    set other [string map {"usrail search: a transient stopped short" "usrail search: a transient cut short"} $text]
+    list [dict get $r problems] [dict get $r figures i_pulse_max] \
+        [string match "*aborted (timestep too small) counts as a failure of the search*" [dict get $r note]] \
+        [string match "*Timestep too small*" [lindex [dict get [usrail::ngspice::parse $other i_pulse_max] problems] 0]]
+} -result {{} 2.000000e+00 1 1}

@@ -123,7 +123,16 @@ proc usrail::ngspice::parse {output wanted} {
             lappend problems "stopped at its step bound of $steps timepoints: the transient did not finish"
         }
     }
+    # the same for a transient the search's value aborts ("Timestep too small" near the
+    # devices' runaway, then ngspice's batch-mode lines about the aborted analysis)
+    set aborted_search [expr {$search && [regexp -line {^\s*tran simulation\(s\) aborted\s*$} $output]}]
+    if {$aborted_search} {
+        set note [string trim "$note; a transient aborted (timestep too small) counts as a failure of the search" "; "]
+    }
     foreach line [split $output \n] {
+        if {$aborted_search && [regexp {Timestep too small|^\s*tran simulation\(s\) aborted|^Error: incomplete or empty netlist|^\s*or no "\.plot"|^\s*no simulations run} $line]} {
+            continue
+        }
         if {[string match "*Transient op finished successfully*" $line]} { set optran 1 }
         if {$guard && [regexp {^\s*tran simulation interrupted\s*$} $line]} { continue }
         if {[regexp {^\s*usrail note ([A-Za-z_][A-Za-z0-9_]*):\s*(.*?)\s*$} $line -> name text]} {

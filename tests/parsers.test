@@ -248,3 +248,14 @@ test ngspice-search-timestep {in a search deck a transient aborted by "Timestep 
         [string match "*aborted (timestep too small) counts as a failure of the search*" [dict get $r note]] \
         [string match "*Timestep too small*" [lindex [dict get [usrail::ngspice::parse $other i_pulse_max] problems] 0]]
 } -result {{} 2.000000e+00 1 1}
+
+test ngspice-search-exitcode {ngspice's exit code 1 after a search value's aborted transient is expected; after any other run it fails} -body {
+    set dir [scratch parsers search_exit]
+    usrail::write_text [file join $dir run.out] [case_text ngspice search_pulse_timestep.out]
+    set job [dict create name demo/search dir $dir feeds {pulse_max_i i_pulse_max} mc {} view schematic corner tt85 inputs {}]
+    set plain [scratch parsers plain_exit]
+    usrail::write_text [file join $plain run.out] [case_text ngspice search_pulse_stepbound.out]
+    set job2 [dict create name demo/plain dir $plain feeds {pulse_max_i i_pulse_max} mc {} view schematic corner ttm40 inputs {}]
+    list [usrail::flow::collect_sims [list $job] {demo/search 1}] [usrail::flow::collect_sims [list $job] {demo/search 2}] \
+        [usrail::flow::collect_sims [list $job2] {demo/plain 1}]
+} -result {{} {{demo/search: ngspice exit code 2}} {{demo/plain: ngspice exit code 1}}}

@@ -24,3 +24,13 @@ test wire-4 {a netlist without resistors (no RC extraction) is refused} -body {
     catch {usrail::wire::deck "X0 VDD G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n" VDD G} msg
     set msg
 } -result {usrail: wire: the port VDD has no extracted resistor (no RC extraction?)}
+
+test wire-5 {a diode-connected bleed on the gate net (drain and gate on VG, source on VSS) is no terminal of the VSS figure} -body {
+    set text [case_text pex wire_small.pex.spice]
+    # the bleed's source sits on a VSS node of its own, far from the port (1 kOhm)
+    set text [string map [list "\n.ends" "\nXB VG.t1 VG.t1 VSS.tb VSS.t9 sky130_fd_pr__nfet_01v8 w=0.42 l=4\nRB VSS.tb VSS 1000\n.ends"] $text]
+    set dir [scratch wire bleed]
+    usrail::write_text [file join $dir bleed.pex.spice] $text
+    set r [usrail::wire::resistance [file join $dir bleed.pex.spice] VSS VG [file join $dir run]]
+    list [format %.6f [dict get $r ohms]] [dict get $r terminals]
+} -result {0.150000 2}

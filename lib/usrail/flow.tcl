@@ -180,7 +180,8 @@ proc usrail::flow::collect_sims {jobs codes} {
             set r [usrail::ngspice::parse $out $wanted]
         }
         set problems [dict get $r problems]
-        if {[dict get $codes $name] != 0} { lappend problems "ngspice exit code [dict get $codes $name]" }
+        set exit_ok [expr {[dict exists $r exit_ok] ? [dict get $r exit_ok] : 0}]
+        if {[dict get $codes $name] ni $exit_ok} { lappend problems "ngspice exit code [dict get $codes $name]" }
         if {[llength $problems]} {
             lappend failures "$name: [join [lrange $problems 0 2] {; }]"
             continue

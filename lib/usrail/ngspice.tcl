@@ -156,7 +156,9 @@ proc usrail::ngspice::parse {output wanted} {
         set how [expr {$optran ? "by ngspice's transient operating point" : "by a later method"}]
         set note [string trim "$note; operating point found $how after $recovered stepping warning(s)" "; "]
     }
-    return [dict create figures $figures problems $problems note $note notes $notes]
+    # ngspice exits 1 after an aborted analysis; in a search that abort is a value's failure
+    return [dict create figures $figures problems $problems note $note notes $notes \
+        exit_ok [expr {$aborted_search ? {0 1} : {0}}]]
 }
 
 # The note of one figure of a parsed run: its own, else the run's.

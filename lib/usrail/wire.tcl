@@ -1,7 +1,8 @@
 # Wiring resistance from a port to a device's terminals, from the RC-extracted netlist.
 # A cell declares `wire ROW PORT GATE`: the figure ROW is the resistance from PORT to
 # every source/drain terminal on PORT's net of the MOS devices gated by net GATE, all
-# tied together. The resistors of PORT's net that connect the two are cut out into a
+# tied together. A device with a source or drain on GATE itself (a diode-connected bleed
+# of the gate) is not one of them: it switches nothing between the rails. The resistors of PORT's net that connect the two are cut out into a
 # deck, the terminals tied by 0 V sources, 1 A forced through, and ngspice (no models)
 # solves it; V(PORT) in volts is the resistance in ohms.
 
@@ -32,7 +33,7 @@ proc usrail::wire::deck {text port gate} {
     set terminals {}
     foreach m [dict get $n mos] {
         lassign $m d g s
-        if {![on_net $g $gate]} { continue }
+        if {![on_net $g $gate] || [on_net $d $gate] || [on_net $s $gate]} { continue }
         foreach t [list $d $s] { if {[on_net $t $port]} { lappend terminals $t } }
     }
     set terminals [lsort -unique $terminals]

@@ -14,20 +14,22 @@ Cells (one folder each, one sub-folder per view):
 | sram8t | 8x8 8T SRAM | specification rows only (UNMET) |
 
 ### rclamp beyond the brief (issue 9), measured at 15 corners, both views
-- Peak rail under the brief's 1 A pulse, unpowered, no added capacitance: 2.422 V extracted
+- Peak rail under the brief's 1 A pulse, unpowered, no added capacitance: 2.427 V extracted
   at the worst corner (sfm40; schematic 2.287 V @ssm40), under the 2.5 V design target,
-  from a one-stage fast path (a pfet from VDD to VG gated by VX) beside the chain; standby
-  leakage 14.1 nA at sf85 (worst mismatch run 14.35 nA), 9.8 nA at ff85.
-- Largest safe pulse (rail under 3.6 V for the whole 1 us window): 2 A at the cold corners,
-  1.5 A at the hot ones (extracted worst 1.5 A @ff85): the clamp lets go under the pulse's
-  tail and the rail climbs. The 2 A aim is not met hot.
+  from a one-stage fast path (a pfet from VDD to VG gated by VX) beside the chain, and the
+  discharge device at L = 0.25, W = 2400 um; standby leakage 14.1 nA at sf85 (worst
+  mismatch run 14.3 nA), 9.8 nA at ff85.
+- Largest safe pulse (rail under 3.6 V for the whole 1 us window, the list 1-3 A): 2 A at
+  7 corners, 1.5 A at the hot ones and fs (extracted worst 1.5 A @ff85): the clamp lets go
+  under the pulse's tail and the rail climbs. The 2 A aim is not met at 8 corners.
 - Fastest safe 0 -> 1.2 V ramp (clamp current under 1 mA): 500 ns at the worst corners
-  (tt, ff, sf at 27 and 85 C), 50-200 ns cold: the brief's 1 us ramp has 2x in ramp rate.
-- Brown-out: after a 1 A pulse on the powered rail (supply behind 10 Ohm) the clamp holds
-  the rail below 1.0 V for 2.8-3.9 us and still draws 47-81 mA 2 us after the pulse: it
-  latches on. Not fixed here; see `cells/rclamp/README.md`, "Margins".
+  (tt, ff, sf at 27 and 85 C, fs85), 50-200 ns cold: the brief's 1 us ramp has 2x in rate.
+- Brown-out: after a 1 A pulse on the powered rail (supply behind 10 Ohm) the clamp lets
+  go: the rail stays above 1.0 V at every corner but extracted ss85 (619 ns below it), and
+  2 us after the pulse the cell draws its standby current again (worst 154 nA). Before the
+  gate bleed XNB it latched on at 47-81 mA for microseconds.
 - Glitch (0.3 V, 5 ns bump): 0.32 mA peak, capacitive; the gate never reaches 0.6 V.
-  B's capacitance to VSS: 60-78 fF extracted; 100 fF more still keeps the 1 us row.
+  B's capacitance to VSS: 44-62 fF extracted; 100 fF more still keeps the 1 us row.
 
 ## Prerequisites
 | needs | minimum, and why | on the machine image (`chip`) | `make setup` |
@@ -49,7 +51,7 @@ else `python3`.
 
 ## The two commands
 ```
-make signoff      # sign-off of rclamp: bin/usrail signoff rclamp (about 3 min on 8 cores)
+make signoff      # sign-off of rclamp: bin/usrail signoff rclamp (about 11 min on 8 cores)
 make test         # the tests, the full sign-off among them; last line "N passed, N failed"
 ```
 CI (`bash .ci/run`) runs `make test` (about 10 min on 8 cores), then prints
@@ -152,18 +154,19 @@ finished children) and the wall time. The full rclamp sign-off, 8 jobs at a time
 
 ```
 step           runs  model loads  CPU s   wall s  CPU/wall
-layout         1     0            1.0     1.1     0.97
-drc            1     0            1.2     1.2     0.99
-lvs            2     0            15.7    15.8    0.99
-guardring      1     0            1.2     1.2     0.95
-sim schematic  95    223          38.5    5.1     7.51
-pex            3     0            4.7     1.7     2.75
-wire           2     2            0.1     0.2     0.3
-sim extracted  95    223          2608.8  357.1   7.3
-faults         39    18           92.2    40.9    2.25
-total          239   466          2763.4  424.5   6.51
+layout         1     0            1.4     1.4     0.98
+drc            1     0            1.4     1.5     0.99
+lvs            2     0            27.7    27.8    1.0
+guardring      1     0            2.2     2.3     0.99
+sim schematic  185   313          285.2   44.0    6.49
+pex            3     0            5.9     2.1     2.85
+wire           2     2            0.1     0.3     0.16
+sim extracted  185   313          4147.6  534.7   7.76
+faults         39    18           109.9   47.0    2.34
+total          419   646          4581.4  660.9   6.93
 ```
-The extracted view's transients are the sign-off: 94 % of its CPU. A model load costs
+The extracted view's transients are the sign-off: 91 % of its CPU (the margin rows of
+issue 9 doubled the runs: 185 per view). A model load costs
 0.2 s on the schematic (the kit's section text is included directly, see above) and
 1.6 s on the extracted netlist (netlist reading and subcircuit expansion), against runs of
 0.3 s and 12-24 s: the extracted transient is spent in the simulator itself (ngspice's

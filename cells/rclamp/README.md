@@ -204,7 +204,8 @@ amplitude search's 1 ns (2 ns moved ss85's figure from 2.5 to 3 A), its 1 us win
 still grows after 1.2x), and the release bench's 5 ns (10 ns sent the extracted ssm40 run
 into its runaway guard at 205 ns).
 
-Figures below: the full sign-off of issue 9's design (fast path, W = 2400, L = 0.25).
+Figures below: the full sign-off of issue 9's design (fast path XPF, gate bleed XNB,
+W = 2400, L = 0.25).
 
 - **release_i** (target <= 500 nA, the standby limit): the current the clamp cell draws
   2 us after the peak of the 1 A pulse on the powered rail (supply 1.2 V behind 10 Ohm),
@@ -212,14 +213,14 @@ Figures below: the full sign-off of issue 9's design (fast path, W = 2400, L = 0
   clamp latched on: not the chain (A never fired), but VG left at 1.3-1.6 V by the fast
   path with only XN3 to discharge it, and XN3's gate B sits at the drooped rail: 47-81 mA
   schematic, 47-74 mA extracted, every corner. With XNB (0.42/4, diode-connected from VG
-  to VSS) and XN3 0.42/3: @RELEASE@.
+  to VSS) and XN3 0.42/3: -108 to +4.6 nA schematic, -108 to +154 nA extracted (worst ss85): back in standby at every corner, both views.
   The bench integrates with gear: with the trapezoidal rule the settled cell's capacitive
   current rang +-90 uA from step to step at 5 ns, which a point sample cannot average.
 - **brownout_t** (target <= 200 ns, the pulse's own length): integral of v(VDD) < 1.0 V over
   the run (to 4.01 us). A rail still low at the run's end gives a lower bound `*`; a run
   stopped by the 3.9 V guard gives the time until the stop, also `*` (then release_i is
   the current at the stop, marked, failing its target). Before XNB 2.8-3.94 us, both
-  views. With XNB: @BROWNOUT@.
+  views. With XNB: 0 ns at every corner of the schematic and at 14 of 15 extracted; extracted ss85 618.8 ns, the one miss of the 200 ns target (its slow devices and low R and C hold VG longest).
 - **glitch_i** (target <= 1 mA) and **glitch_on_t** (target <= 5 ns): a 0.3 V triangle, 5 ns
   at its base, on a stiff 1.2 V rail. The current is all capacitive (C dV/dt of the
   cell): 0.13-0.17 mA schematic, 0.29-0.32 mA extracted (worst @ffm40); the gate never
@@ -233,17 +234,18 @@ Figures below: the full sign-off of issue 9's design (fast path, W = 2400, L = 0
   keeping the unpowered rail under 3.6 V for 1 us; the guard at 3.6 V is the failure
   itself (below the devices' runaway), and so is a transient that stalls at its step
   bound. 0 if even 1 A fails; the largest listed, marked a lower bound, if all pass.
-  Schematic 2 A at 14 corners, 1.5 A at ss85; extracted 2 A cold, 1.5 A at tt85, ff85,
-  ss27, ss85, sf85, fs27, fs85: hot, the clamp lets go under the pulse and the rail climbs.
+  Schematic 2 A at 14 corners, 1.5 A at ss85; extracted 2 A at 7 corners, 1.5 A at tt85,
+  ff85, ss27, ss85, sf85, fsm40, fs27, fs85: the clamp lets go under the pulse's tail and
+  the rail climbs (doc/hand_analysis.md, "Release under the pulse").
 - **b_cap_vss** (no limit): B's capacitance to VSS at the standby point, devices and
-  wiring (XN2's drain, XN3's gate, the extracted wiring): 36.5-37.8 fF schematic,
-  59.5-77.7 fF extracted (hrhc corners the highest). ngspice lets a top-level element
+  wiring (XN2's drain, XN3's gate, the extracted wiring): 22.3-23.9 fF schematic (XN3 is
+  0.42/3 now), 44.1-62.0 fF extracted (hrhc corners the highest). ngspice lets a top-level element
   reach `xdut.b`: the listing shows the source's and the devices' node as the same
   `xdut.b`, and the margin search's current rises with the capacitor added there.
 - **b_cap_margin** (target >= 50 fF): the largest capacitor of 10f 20f 50f 100f 200f 500f 1p
   2p added from xdut.b to ground that keeps the 1 us power-up under 1 mA; 0 if even 10 fF
-  fails. 100 fF at 85 C, 200-500 fF elsewhere, both views: B may gain 100 fF more than
-  it has before the 1 us row fires.
+  fails. 100 fF at 85 C (200 fF at sf85), 200-500 fF elsewhere, both views: B may gain
+  100 fF more than it has before the 1 us row fires.
 
 ### Twins of the figures (`bench/twin/`, `tests/xcheck.test`)
 Every simulated or computed figure of the table is measured a second time, formulated

@@ -160,6 +160,20 @@ Limit: confirmed at 1 mA (70x margin). A false trigger would draw the discharge
 device's on-current, about 0.5 A: the limit separates the two cases by orders of
 magnitude either way. No revision.
 
+### The power-up cliff (stretch row ramp_fast_t)
+A faster ramp leaves VX further behind: the lag is tau x dV/dt, and the clamp fires once
+it reaches the fast path's (and inv1's) turn-on, about |Vtp| = 0.45-0.6 V hot, 0.65-0.7 V
+cold. With tau = 200-240 ns (hh R and C at the ff and sf corners):
+
+  ramp 1 us: 0.24-0.29 V   500 ns: 0.48-0.58 V   200 ns: 1.2 V (the RC never catches up)
+
+so the cliff sits between 500 and 200 ns hot, nearer 200-100 ns cold (higher |Vtp|, and
+ll's shorter tau at ss and fs). Measured, fastest ramp of the list keeping the current
+under 1 mA, extracted: 500 ns at tt27, tt85, ff27, ff85, sf27, sf85, fs85; 200 ns at
+ttm40, ffm40, ss27, ss85, fsm40, fs27; 100 ns sfm40; 50 ns ssm40. Past the cliff the
+discharge device conducts: at W = 1000 (milestone 1's sweep) 3.6 uA at 1 us became 184 mA
+at 300 ns. The brief's 1 us row thus has a factor of 2 in ramp rate at the worst corners.
+
 ## On-time at ss (brief >= 300 ns)
 After a 10 ns step to 1.2 V the gate stays on while, in turn:
 1. VX charges to inv1's trip (about mid-rail): t1 = tau ln 2. At ss 85 C with the low R/C
@@ -289,6 +303,23 @@ of one L step. A larger powered event (one that fires the chain: VX below about 
 rail, a rail above about 3 V from 1.2 V) would bring back the brief's mechanism (XP3 held
 on, XP2 recharging B from a drooped rail); it was not seen at 2 A on the powered rail
 and is not covered by a row.
+
+## Release under the pulse: the largest safe pulse (stretch row pulse_max_i)
+On an unpowered rail the clamp does not hold for the pulse's whole 150 ns decay. With
+the rail at 2.2-2.4 V, VX recharges through R towards it, and the fast path turns off
+once VX is within |Vtp| of the rail: VX(t) = V (1 - exp(-t/tau)) reaches V - |Vtp| at
+t = tau ln(V/|Vtp|) = 200 ns x ln(2.3/0.5) = 0.3 us at most, less hot (lower R at
+85 C's xhigh_po and ll's shorter tau); the chain holds longer only if the pulse fired it.
+When the gate falls the tail current, I_pk exp(-t/150 ns), charges the rail's ~1 pF at
+I/C: 2 A x exp(-2) = 0.27 A at 300 ns is 0.27 V/ns, so the rail climbs until the RC
+sees the edge and fires again. Whether that relaxation stays under 3.6 V depends on the
+tail current at the release: twice the amplitude, twice the overshoot. Measured
+(extracted, list 1 1.5 2 2.5 3 A): 2 A holds at ttm40, tt27, ffm40, ff27, ssm40, sfm40,
+sf27; 1.5 A at the other eight, where the release comes earlier or the device is weaker
+(in the schematic 2.5 A aborts near 3.6 V at tt85 and ss27: a failure by the search's rule). Holding the
+gate for the whole pulse needs a longer hold on an unpowered rail, which the release on a
+powered rail (above) forbids: the clamp cannot tell a pulse's tail from a supply through
+10 Ohm by the rail alone.
 
 ## Area (brief <= 0.015 mm2)
 - discharge device: 480 fingers at a 0.55 um pitch (L 0.25 plus a contacted S/D 0.30) is

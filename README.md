@@ -51,10 +51,10 @@ else `python3`.
 
 ## The two commands
 ```
-make signoff      # sign-off of rclamp: bin/usrail signoff rclamp (about 11 min on 8 cores)
+make signoff      # sign-off of rclamp: bin/usrail signoff rclamp (about 9 min on 8 cores)
 make test         # the tests, the full sign-off among them; last line "N passed, N failed"
 ```
-CI (`bash .ci/run`) runs `make test` (about 10 min on 8 cores), then prints
+CI (`bash .ci/run`) runs `make test` (about 11 min on 8 cores), then prints
 `bin/usrail check`: the table and the UNMET list. `USRAIL_SIGNOFF=short make test` runs the
 sign-off test on CI's short corner set (`cornerset ci`) with 8 mismatch runs.
 

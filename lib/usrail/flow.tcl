@@ -109,12 +109,12 @@ proc usrail::flow::sim_jobs {spec info view base netlist_of selection mc_runs} {
 # the RC extraction, with what that extraction's GDS was built from), the bench, the
 # corner, and ngspice's version.
 proc usrail::flow::sim_inputs {info view corner netlist bench_print mm} {
-    set in [dict create params [usrail::inputs::params $info]]
     if {$view eq "extracted"} {
         set in [usrail::inputs::of_pex [dict get $info name] [dict get $corner rcx]]
         dict set in netlist [usrail::inputs::file_print $netlist]
     } else {
-        dict set in netlist [usrail::inputs::fingerprint [usrail::read_text $netlist]]
+        set in [dict create params [usrail::inputs::params $info] \
+            netlist [usrail::inputs::fingerprint [usrail::read_text $netlist]]]
     }
     dict set in bench $bench_print
     dict set in corner [usrail::inputs::corner $corner $mm]
@@ -261,9 +261,9 @@ proc usrail::flow::fault_words {fault} {
 
 # Where a layout and the checks run on it live: the cell's own folders, or a planted
 # fault's (which `check` never reads).
-proc usrail::flow::layout_home {cell fault args} {
-    if {$fault eq "none"} { return [usrail::build_dir $cell {*}[expr {[llength $args] ? $args : "layout"}]] }
-    return [usrail::build_dir $cell faults $fault {*}[expr {[llength $args] ? $args : "layout"}]]
+proc usrail::flow::layout_home {cell fault {step layout}} {
+    if {$fault eq "none"} { return [usrail::build_dir $cell $step] }
+    return [usrail::build_dir $cell faults $fault $step]
 }
 
 proc usrail::flow::layout_area {bbox} {

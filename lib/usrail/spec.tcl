@@ -205,8 +205,9 @@ proc usrail::spec::check_bench {file id row} {
     if {![file readable $path]} {
         bad $file "row $id: cell $cell has no bench '$bench' (known: [join [usrail::cell::benches $cell] {, }])"
     }
-    if {[catch {usrail::ngspice::measures $path} have] || [dict get $row measure] ni $have} {
-        bad $file "row $id: bench $bench does not measure '[dict get $row measure]' (its header: [expr {[catch {usrail::ngspice::measures $path} h] ? {none} : $h}])"
+    if {[catch {usrail::ngspice::measures $path} have]} { set have none }
+    if {[dict get $row measure] ni $have} {
+        bad $file "row $id: bench $bench does not measure '[dict get $row measure]' (its header: $have)"
     }
 }
 

@@ -48,13 +48,12 @@ proc usrail::fresh_dir {path} {
 proc usrail::writable {folder script} {
     try {
         uplevel 1 $script
-    } trap {POSIX} {msg} {
-        fail "cannot write the build folder $folder: [string trim [lindex [split $msg :] end]] (set USRAIL_BUILD to a folder you can write)"
     } on error {msg opts} {
-        if {[regexp {can't create directory|error deleting|couldn't open|error creating} $msg]} {
-            fail "cannot write the build folder $folder: [string trim [lindex [split $msg :] end]] (set USRAIL_BUILD to a folder you can write)"
+        if {[lindex [dict get $opts -errorcode] 0] ne "POSIX" &&
+            ![regexp {can't create directory|error deleting|couldn't open|error creating} $msg]} {
+            return -options $opts $msg
         }
-        return -options $opts $msg
+        fail "cannot write the build folder $folder: [string trim [lindex [split $msg :] end]] (set USRAIL_BUILD to a folder you can write)"
     }
 }
 

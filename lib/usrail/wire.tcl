@@ -2,9 +2,10 @@
 # A cell declares `wire ROW PORT GATE`: the figure ROW is the resistance from PORT to
 # every source/drain terminal on PORT's net of the MOS devices gated by net GATE, all
 # tied together. A device with a source or drain on GATE itself (a diode-connected bleed
-# of the gate) is not one of them: it switches nothing between the rails. The resistors of PORT's net that connect the two are cut out into a
-# deck, the terminals tied by 0 V sources, 1 A forced through, and ngspice (no models)
-# solves it; V(PORT) in volts is the resistance in ohms.
+# of the gate) is not one of them: it switches nothing between the rails. The resistors
+# of PORT's net that connect the two are cut out into a deck, the terminals tied by 0 V
+# sources, 1 A forced through, and ngspice (no models) solves it; V(PORT) in volts is the
+# resistance in ohms.
 
 namespace eval usrail::wire {}
 

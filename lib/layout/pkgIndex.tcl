@@ -3,4 +3,5 @@
 package ifneeded layout 1.0 [list apply {{dir} {
     source [file join $dir sky130_rules.tcl]
     source [file join $dir primitives.tcl]
+    source [file join $dir momcap.tcl]
 }} $dir]

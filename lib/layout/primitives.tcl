@@ -12,15 +12,19 @@
 #   via_column KIND x y1 y2 SIDE   a one-cut-wide via column on a narrow strip
 #   via_stack FROM TO x1 y1 x2 y2  via arrays between any two metals over one region
 #   strap LAYERS x1 y1 x2 y2       a rectangle on several metals, via-stacked over its area
+#   (momcap.tcl) momcap ...        an interdigitated MOM finger capacitor
 #   ptap_ring xl yb xr yt MODE ..  contacted p-tap guard ring (closed, open, none)
 #   area_port NAME INDEX LAYERS .. a port labelled on a whole rectangle on each metal
 #   net_label NAME LAYER x y       an internal net name
-#   make / probe / cellbox / place generated cells: create, measure, instance
+#   make / make_prefixed / probe / cellbox / place
+#                                  generated cells: create (named for their layout),
+#                                  measure, instance
 #   open_top NAME                  an empty in-memory edit cell
 
 namespace eval ::layout {
     namespace export rule snap um rect hwire vwire via via_at via_stack strap \
-        via_column via_column_width ptap_ring ptap_ring_hw area_port net_label make probe cellbox place open_top metals
+        via_column via_column_width ptap_ring ptap_ring_hw area_port net_label make make_prefixed \
+        probe cellbox place open_top metals snap_up strap_kinds
     # Contact kinds: the metal below, the metal above, and the rule-name prefix.
     variable vias {
         mcon {li m1 mcon}
@@ -39,6 +43,12 @@ proc ::layout::rule {name} {
 proc ::layout::snap {v} {
     set g [rule grid]
     return [expr {round($v / $g) * $g}]
+}
+
+# Snapped up to the grid: for a size that must reach at least v.
+proc ::layout::snap_up {v} {
+    set g [rule grid]
+    return [expr {ceil($v / $g - 1e-6) * $g}]
 }
 
 proc ::layout::um {v} {
@@ -203,10 +213,7 @@ proc ::layout::strap {layers x1 y1 x2 y2 {seg 2.5}} {
     variable vias
     variable metals
     foreach l $layers { rect $l $x1 $y1 $x2 $y2 }
-    set kinds {}
-    dict for {kind spec} $vias {
-        if {[lindex $spec 0] in $layers && [lindex $spec 1] in $layers} { lappend kinds $kind }
-    }
+    set kinds [strap_kinds $layers]
     set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
     set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
     set horiz [expr {$xb - $xa >= $yb - $ya}]
@@ -234,6 +241,16 @@ proc ::layout::strap {layers x1 y1 x2 y2 {seg 2.5}} {
         }
     }
     return $out
+}
+
+# Contact kinds a strap over these metals stacks: each pair of neighbouring metals.
+proc ::layout::strap_kinds {layers} {
+    variable vias
+    set kinds {}
+    dict for {kind spec} $vias {
+        if {[lindex $spec 0] in $layers && [lindex $spec 1] in $layers} { lappend kinds $kind }
+    }
+    return $kinds
 }
 
 # ---------------------------------------------------------------- guard ring
@@ -334,6 +351,22 @@ proc ::layout::make {dev args} {
     return [magic::gencell_makecell sky130::$dev {*}$args]
 }
 
+# A generated device renamed PREFIX_NAME, so that cells built by different layouts (each
+# with its own prefix) can share one GDS.  The generator names a cell after a hash of
+# its parameters, so a second call with the same parameters and prefix would make the
+# same PREFIX_NAME: the fresh copy is dropped and the existing cell returned.
+proc ::layout::make_prefixed {prefix dev args} {
+    set c [make $dev {*}$args]
+    set name ${prefix}_$c
+    # `cellname list exists` answers the name, or 0
+    if {[cellname list exists $name] eq $name} {
+        cellname delete $c
+    } else {
+        cellname rename $c $name
+    }
+    return $name
+}
+
 # Bounding box (um, cell coordinates) of the given layers inside a generated cell,
 # optionally only inside a window {x1 y1 x2 y2}: generator geometry is measured,
 # never re-derived.
@@ -369,7 +402,7 @@ proc ::layout::place {cell x y {orient {}}} {
 # An empty in-memory edit cell: `load` alone would read a stale NAME.mag from the
 # working directory and draw over it.
 proc ::layout::open_top {name} {
-    if {![cellname list exists $name]} {
+    if {[cellname list exists $name] ne $name} {
         cellname create $name
     }
     load $name

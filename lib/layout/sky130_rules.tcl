@@ -63,6 +63,7 @@ proc ::layout::rules::define {triples} {
     met2.space      0.14    {met2.2}
     met2.wide       3.0     {met2.3b applies to metal2 wider than 3 um}
     met2.wide.space 0.28    {met2.3b: spacing to metal2 wider than 3 um}
+    met2.area       0.0676  {met2.6: minimum area (um2)}
 
     via2.cut        0.20    {via2.1a: via2 size}
     via2.space      0.20    {via2.2: via2 to via2}
@@ -75,6 +76,7 @@ proc ::layout::rules::define {triples} {
     met3.space      0.30    {met3.2}
     met3.wide       3.0     {met3.3d applies to metal3 wider than 3 um}
     met3.wide.space 0.40    {met3.3d: spacing to metal3 wider than 3 um}
+    met3.area       0.24    {met3.6: minimum area (um2)}
 
     via3.cut        0.20    {via3.1: via3 size}
     via3.space      0.20    {via3.2: via3 to via3}

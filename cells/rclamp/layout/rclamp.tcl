@@ -2,13 +2,24 @@
 #
 # Sourced by the usrail wrapper inside a batch Magic session on the sky130A kit.
 # The wrapper has set ::layout_param (discharge_w, discharge_nf, discharge_l, fast_wf,
-# fast_nf, fast_l, bleed_w, bleed_l, fault);
-# this script draws `rclamp` in memory and leaves it as the edit cell.  The wrapper
-# writes and extracts it, so nothing here writes a file or quits.  Geometry helpers and
-# every design-rule number come from lib/layout (`package require layout`).
+# fast_nf, fast_l, bleed_w, bleed_l, fault, and optionally cell, detector and the
+# detector's sizes: mim_w; mos_wf, mos_nf, mos_l; mom_fx, mom_l, mom_my, mom_w, mom_s,
+# mom_gap);
+# this script draws the top cell `cell` (default rclamp) in memory and leaves it as the
+# edit cell; every cell it generates carries that name as a prefix, so variants can
+# share one GDS.  The wrapper writes and extracts it, so nothing here writes a file or
+# quits.  Geometry helpers and every design-rule number come from lib/layout
+# (`package require layout`).  ::layout_detector_box {x0 y0 x1 y1} (um) is left set to
+# the detector's own drawn area.
 #
 # Floorplan (y grows upward):
-#   MIM caps C1 C2 (metal3/metal4), bottom plates via2-strapped to VSS2
+#   the detector capacitor between VX and VSS (`detector`, default mim):
+#     mim  MIM caps C1 C2 (metal3/metal4), bottom plates via2-strapped to VSS2
+#     mos  an nfet_01v8 MOS cap XCM in its p-tap ring (gate VX; drain, source and
+#          body VSS), its ring and S/D strips on the VSS2 rail's top edge
+#     mom  a metal finger (MOM) cap, cell <cell>_mom (lib/layout/momcap.tcl), its VSS
+#          bus bar strapped to VSS2
+#     each reaches the VX track through one metal4 strip and one via3
 #   VSS2 rail (m1+m2)
 #   nfet row: XN1 XN2 XN3 XNB XR (each in its generator p-tap ring); XNB, the gate
 #     bleed (VG diode-connected to VSS), drops its gate and drain onto the VG track
@@ -41,6 +52,15 @@ namespace eval rclamp {
     # Logic rails: they carry the logic's current only.
     variable rail_w 4.0
     variable rail2_w 3.0
+    # Metals of VSS2, the logic's VSS rail under the detector.
+    variable rail2_layers {m1 m2}
+    # MOM detector: its VSS bar meets VSS2 through links mom_tie_w wide, one per
+    # mom_tie_pitch of bar.  A full-width strap made bar, strap and rail one metal
+    # wider than 3 um, and met1.3a/met2.3a then ask 0.28 um of the fingers next to the
+    # bar; a link under met1.wide (3 um) keeps the bar narrow metal.  The bar carries
+    # only the capacitor's charge: the links just spread it.
+    variable mom_tie_w 2.0
+    variable mom_tie_pitch 10.0
     variable col_w 4.0
     # Side power rails of the discharge block: at least this wide; they widen to
     # the logic's width.
@@ -73,14 +93,28 @@ namespace eval rclamp {
     # its metal1 strap to the bottom VSS rail is this wide.
     variable far_gap 2.0
     variable far_strap_w 1.0
-    # The fault switches, in step with the `fault` lines of cells/rclamp/cell.tcl.
-    variable faults {none spacing width guardring ringgap ring_float ring_far ring_ntap w10 capopen}
+    # The fault switches, in step with the `fault` lines of cells/rclamp/cell.tcl;
+    # mom_float is the MOM detector's alone.
+    variable faults {none spacing width guardring ringgap ring_float ring_far ring_ntap w10 capopen mom_float}
+    variable detectors {mim mos mom}
+    # Parameters the cell may leave out, and what they mean then: the cell as it was
+    # before the detector became a choice (two 22.2 um MIM caps, 2.0 pF: tau = 200 ns
+    # with the 100 kOhm resistor).
+    variable defaults {cell rclamp detector mim mim_w 22.2}
 }
 
 # ---------------------------------------------------------------- small helpers
 
 proc rclamp::param {key} {
-    return [dict get $::layout_param $key]
+    variable defaults
+    if {[dict exists $::layout_param $key]} { return [dict get $::layout_param $key] }
+    if {[dict exists $defaults $key]} { return [dict get $defaults $key] }
+    error "rclamp: parameter $key missing (detector [param detector])"
+}
+
+# A generated device, named with the top cell's name as its prefix.
+proc rclamp::gen {dev args} {
+    return [make_prefixed [param cell] $dev {*}$args]
 }
 
 proc rclamp::stack {from to x y} {
@@ -215,14 +249,14 @@ proc rclamp::discharge_cells {w nf l fault} {
     set ndraw [fingers_drawn $nf $fault]
     # Fingers per row from a two-finger probe: the farthest n-diffusion, mid-row,
     # stays lu_margin inside LU.2 of the ring's side taps.
-    set c2 [make sky130_fd_pr__nfet_01v8 w $wf l $l nf 2 guard 0]
+    set c2 [gen sky130_fd_pr__nfet_01v8 w $wf l $l nf 2 guard 0]
     set p2 [dict get [fingers_info $c2 ndc 2] pitch]
     set span [expr {2 * ([rule lu.ptap.dist] - $lu_margin) - $ring_in_left - $ring_in_right}]
     set fpr [expr {max(1, int(floor($span / $p2)))}]
     set split [row_split $ndraw $fpr]
     set info [dict create split $split wf $wf]
     foreach k [lsort -unique -integer $split] {
-        set c [make sky130_fd_pr__nfet_01v8 w $wf l $l nf $k guard 0]
+        set c [gen sky130_fd_pr__nfet_01v8 w $wf l $l nf $k guard 0]
         dict set info $k [dict merge [fingers_info $c ndc $k] [dict create cell $c]]
     }
     if {[dict get [dict get $info [lindex $split 0]] yt] - [dict get [dict get $info [lindex $split 0]] yb] \
@@ -418,16 +452,16 @@ proc rclamp::make_logic {} {
     set d [dict create]
     foreach {name kind w l} {XP1 p 2 0.25  XP2 p 0.42 4  XN1 n 2 0.15  XN3 n 0.42 3} {
         set spec [set $kind]
-        set c [make sky130_fd_pr__[lindex $spec 0] w $w l $l nf 1 guard 1 {*}[lrange $spec 1 end]]
+        set c [gen sky130_fd_pr__[lindex $spec 0] w $w l $l nf 1 guard 1 {*}[lrange $spec 1 end]]
         set i [mos_info $c [expr {$kind eq "n" ? "ndc" : "pdc"}] [expr {$kind eq "n" ? "psc" : "nsc"}]]
         dict set d $name [dict merge $i [dict create cell $c]]
     }
     # XNB, the gate bleed: one finger, gate pad at the bottom (towards the channel).
-    set c [make sky130_fd_pr__nfet_01v8 w [param bleed_w] l [param bleed_l] nf 1 guard 1 \
+    set c [gen sky130_fd_pr__nfet_01v8 w [param bleed_w] l [param bleed_l] nf 1 guard 1 \
         topc 0 botc 1 viagt 100]
     dict set d XNB [dict merge [mos_info $c ndc psc] [dict create cell $c]]
     # XN2: 4 fingers of 2 um (w is per finger in the generator; netgen sums them).
-    set c [make sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 4 guard 1 topc 0 botc 1 viagt 100]
+    set c [gen sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 4 guard 1 topc 0 botc 1 viagt 100]
     set i [fingers_info $c ndc 4]
     set r [probe $c psc]
     set hc [expr {[rule licon.cut] / 2.0}]
@@ -435,7 +469,7 @@ proc rclamp::make_logic {} {
     dict set i rt [expr {[lindex $r 3] - $hc}]
     dict set d XN2 [dict merge $i [dict create cell $c]]
     # XP3: 16 fingers of 5 um.
-    set c [make sky130_fd_pr__pfet_01v8 w 5 l 0.25 nf 16 guard 1 viagb 100]
+    set c [gen sky130_fd_pr__pfet_01v8 w 5 l 0.25 nf 16 guard 1 viagb 100]
     set i [fingers_info $c pdc 16]
     set r [probe $c nsc]
     dict set i rb [expr {[lindex $r 1] + $hc}]
@@ -444,25 +478,23 @@ proc rclamp::make_logic {} {
     dict set d XP3 [dict merge $i [dict create cell $c]]
     # XPF, the fast path: fast_nf fingers of fast_wf um, drawn as XP3 is.
     set nf [param fast_nf]
-    set c [make sky130_fd_pr__pfet_01v8 w [param fast_wf] l [param fast_l] nf $nf guard 1 viagb 100]
+    set c [gen sky130_fd_pr__pfet_01v8 w [param fast_wf] l [param fast_l] nf $nf guard 1 viagb 100]
     set i [fingers_info $c pdc $nf]
     set r [probe $c nsc]
     dict set i rb [expr {[lindex $r 1] + $hc}]
     dict set i rt [expr {[lindex $r 3] - $hc}]
     dict set d XPF [dict merge $i [dict create cell $c]]
     # Resistor: head contacts measured in the upper half, drawn rotated later.
-    set c [make sky130_fd_pr__res_xhigh_po_0p35 l 13.6 guard 1 viagl 100 viagr 100]
+    set c [gen sky130_fd_pr__res_xhigh_po_0p35 l 13.6 guard 1 viagl 100 viagr 100]
     set b [cellbox $c]
     set h [probe $c xpc [list [lindex $b 0] 0 [lindex $b 2] [lindex $b 3]]]
     dict set d XR [dict create cell $c bb $b \
         hc [expr {([lindex $h 1] + [lindex $h 3]) / 2.0}]]
-    set c [make sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]
-    dict set d C [dict create cell $c bb [cellbox $c] cm [probe $c mimcap] m4 [probe $c m4]]
     # XCB: the top plate (capm) is contacted to metal4 over the plate, the bottom
     # plate's metal3 is the whole cell.
-    set c [make sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
+    set c [gen sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
     dict set d CB [dict create cell $c bb [cellbox $c] cm [probe $c mimcap]]
-    return $d
+    return [make_detector $d]
 }
 
 proc rclamp::half_w {i} {
@@ -523,7 +555,7 @@ proc rclamp::plan_x {dev} {
     variable col_w
     set P1 [dict get $dev XP1]; set P2 [dict get $dev XP2]; set P3 [dict get $dev XP3]
     set N1 [dict get $dev XN1]; set N2 [dict get $dev XN2]; set N3 [dict get $dev XN3]
-    set R [dict get $dev XR]; set C [dict get $dev C]
+    set R [dict get $dev XR]
     set g [dict create]
     set px1 [expr {max(1.4, [half_w $P1])}]
     set px2 [expr {$px1 + [half_w $P1] + [half_w $P2]}]
@@ -547,17 +579,9 @@ proc rclamp::plan_x {dev} {
     set rx [expr {$nxB + [half_w $NB] + $sp + $r_len}]
     dict set g px1 $px1; dict set g px2 $px2; dict set g px3 $px3; dict set g nxB $nxB
     dict set g nx1 $nx1; dict set g nx2 $nx2; dict set g nx3 $nx3; dict set g rx $rx
-    # C1 is mirrored so both top plates face the gap, capm.2a apart (plus a grid
-    # step either side).
-    set cb [dict get $C bb]
-    set c1x [expr {-[lindex $cb 0]}]
-    set c2x [expr {$c1x - 2 * [lindex [dict get $C cm] 0] + [rule capm.space] + 4 * [rule grid]}]
-    dict set g c1x $c1x
-    dict set g c2x $c2x
     # the resistor's ring metal1 reaches about 0.27 um past r_len; 0.6 keeps met1.3b's
     # 0.28 to the VSS column's wide metal1 (0.5 left 0.27 once XNB pushed XR right)
-    dict set g xc [expr {max($c2x + [lindex $cb 2], $rx + $r_len + 0.6 + $col_w)}]
-    return $g
+    return [detector_plan_x $dev $g [expr {$rx + $r_len + 0.6 + $col_w}]]
 }
 
 # XN2's gate loop x (cell coordinates): left of the first strip's via metal, met1.2.
@@ -573,7 +597,7 @@ proc rclamp::plan_y {dev g blk} {
     variable sig_hw
     set P1 [dict get $dev XP1]; set P2 [dict get $dev XP2]; set P3 [dict get $dev XP3]
     set N1 [dict get $dev XN1]; set N2 [dict get $dev XN2]; set N3 [dict get $dev XN3]
-    set R [dict get $dev XR]; set C [dict get $dev C]
+    set R [dict get $dev XR]
     dict set g vdd_y [dict get $blk vdd_y]
     dict set g vdd_top [expr {[dict get $blk vdd_y] + $rail_w}]
     set rb [dict get $R bb]
@@ -618,8 +642,10 @@ proc rclamp::plan_y {dev g blk} {
     dict set g ry [expr {$yt_n - $r_thk + 0.21}]
     dict set g vss2_bot [expr {$yt_n - 0.05}]
     dict set g vss2_top [expr {$yt_n - 0.05 + $rail2_w}]
-    set cb [dict get $C bb]
-    dict set g cy [expr {[dict get $g vss2_top] - [lindex $cb 1]}]
+    if {[param detector] eq "mim"} {
+        set cb [dict get $dev C bb]
+        dict set g cy [expr {[dict get $g vss2_top] - [lindex $cb 1]}]
+    }
     return $g
 }
 
@@ -628,6 +654,7 @@ proc rclamp::plan_y {dev g blk} {
 proc rclamp::draw_rails {g blk} {
     variable rail_w
     variable col_w
+    variable rail2_layers
     set xc [dict get $g xc]
     set vx2 [expr {$xc - $col_w - [rule met2.wide.space] - [rule met2.space]}]
     # via1 stays clear of XCB's via2 array on this rail (no stacked contacts under
@@ -638,7 +665,7 @@ proc rclamp::draw_rails {g blk} {
     strap {m1 m2} [expr {$c2 + [rule via2.space]}] $y1 $vx2 $y2
     rect m1 0 $y1 $vx2 $y2
     rect m2 0 $y1 $vx2 $y2
-    strap {m1 m2} 0 [dict get $g vss2_bot] $xc [dict get $g vss2_top]
+    strap $rail2_layers 0 [dict get $g vss2_bot] $xc [dict get $g vss2_top]
     strap {m1 m2} [expr {$xc - $col_w}] [dict get $blk top] $xc [dict get $g vss2_top]
     dict set g vdd_x2 $vx2
     return $g
@@ -663,8 +690,10 @@ proc rclamp::place_devices {dev g} {
     }
     place [dict get $dev XNB cell] [dict get $g nxB] [dict get $g nyB]
     place [dict get $dev XR cell] [dict get $g rx] [dict get $g ry] 90
-    place [dict get $dev C cell] [dict get $g c1x] [dict get $g cy] h
-    place [dict get $dev C cell] [dict get $g c2x] [dict get $g cy]
+    if {[param detector] eq "mim"} {
+        place [dict get $dev C cell] [dict get $g c1x] [dict get $g cy] h
+        place [dict get $dev C cell] [dict get $g c2x] [dict get $g cy]
+    }
     place [dict get $dev CB cell] [dict get $g cbx] [dict get $g cby]
 }
 
@@ -807,8 +836,8 @@ proc rclamp::draw_fast {dev g} {
     return $gx
 }
 
-# VX: a metal3 track in the channel joins inv1's gate, the resistor and the caps;
-# the resistor's other head drops on metal2 to the VDD rail.
+# VX: a metal3 track in the channel joins inv1's gate, the resistor and the detector
+# (tapped at vx_tap); the resistor's other head drops on metal2 to the VDD rail.
 proc rclamp::draw_rc {dev g} {
     variable m3_hw
     variable sig_hw
@@ -820,7 +849,7 @@ proc rclamp::draw_rc {dev g} {
     set hc [dict get $dev XR hc]
     set rx [dict get $g rx]
     set ry [dict get $g ry]
-    set xmid [expr {([dict get $g c1x] + [dict get $g c2x]) / 2.0}]
+    set xmid [dict get $g vx_tap]
     stack m1 m3 [expr {$rx - $hc}] $ry
     vwire m3 [expr {$rx - $hc}] $ry $y_lo $m3_hw
     hwire m3 $vxs [expr {max($rx - $hc, $xmid, [dict get $g vx_end])}] $y_lo $m3_hw
@@ -831,13 +860,233 @@ proc rclamp::draw_rc {dev g} {
     if {$r2 + $m3_hw > [dict get $g vdd_x2]} {
         error "rclamp: resistor head beyond the logic VDD rail"
     }
-    draw_caps $dev $g $xmid
+    draw_detector $dev $g $xmid
+}
+
+# ---------------------------------------------------------------- detector
+
+# Generates the detector and adds it to the device dict: C (mim: one cap_mim_m3_1,
+# placed twice), CM (mos) or MOM (mom).  Generating loads other cells, so it comes
+# before anything is placed.
+proc rclamp::make_detector {d} {
+    switch [param detector] {
+        mim {
+            set c [gen sky130_fd_pr__cap_mim_m3_1 w [param mim_w] l [param mim_w]]
+            dict set d C [dict create cell $c bb [cellbox $c] cm [probe $c mimcap] m4 [probe $c m4]]
+        }
+        mos { dict set d CM [make_mos] }
+        mom { dict set d MOM [make_mom] }
+    }
+    return $d
+}
+
+# XCM, the MOS detector: mos_nf fingers of mos_wf um (the generator's w is per
+# finger).  Gate pads along the top only (topc), so the space under the diffusion is
+# free for the ring's metal1, which the generator draws on that side alone (viagb),
+# and for the S/D strips to run down into it: drain, source and body are all VSS.
+proc rclamp::make_mos {} {
+    set nf [param mos_nf]
+    set c [gen sky130_fd_pr__nfet_01v8 w [param mos_wf] l [param mos_l] nf $nf guard 1 \
+        topc 1 botc 0 viagb 100]
+    set i [fingers_info $c ndc $nf]
+    lassign [dict get $i bb] bx0 by0 bx1 by1
+    set gr [rule grid]
+    set ym [expr {([dict get $i yb] + [dict get $i yt]) / 2.0}]
+    set xs [dict get $i xs]
+    set hp [expr {[dict get $i pitch] / 2.0}]
+    # measured: the ring's metal1 (below mid height, mid-finger, nothing else is
+    # metal1), one S/D strip's metal1 across the strip at mid height, and the pads'
+    # metal1 row
+    set xg [expr {$xs + $hp}]
+    dict set i ring_m1 [probe $c m1 [list [expr {$xg - $gr}] $by0 [expr {$xg + $gr}] $ym]]
+    dict set i strip_m1 [probe $c m1 [list [expr {$xs - $hp}] [expr {$ym - $gr}] \
+        [expr {$xs + $hp}] [expr {$ym + $gr}]]]
+    dict set i pads_m1 [probe $c m1 [list $bx0 [dict get $i padt_lo] $bx1 [dict get $i padt_hi]]]
+    dict set i ym $ym
+    dict set i cell $c
+    return $i
+}
+
+# The MOM detector as its own cell <cell>_mom: VX owns the top bus bar and VSS the
+# bottom one (momcap's nets a and b), each a port on every metal the bar stacks.
+proc rclamp::make_mom {} {
+    set my [param mom_my]
+    # its tie to the VX track is a metal4 strip down over it
+    if {$my > 3} {
+        error "rclamp: mom_my $my: the MOM's VX tie runs on metal4 over it, so it may use metal1-metal3 only"
+    }
+    set name [param cell]_mom
+    open_top $name
+    set d [momcap 0 0 [param mom_fx] [param mom_l] $my [param mom_w] [param mom_s] [param mom_gap]]
+    area_port VX 1 [dict get $d layers] {*}[dict get $d bus_a]
+    area_port VSS 2 [dict get $d layers] {*}[dict get $d bus_b]
+    lassign [dict get $d box] x0 y0 x1 y1
+    return [dict merge $d [dict create cell $name width [expr {$x1 - $x0}]]]
+}
+
+# Horizontal plan of the detector over the logic, which needs xc_logic: the detector may
+# widen the cell.  Sets xc, the detector's x (det_x: mos, mom; c1x, c2x: mim) and
+# vx_tap, where its metal4 strip meets the VX track.
+proc rclamp::detector_plan_x {dev g xc_logic} {
+    switch [param detector] {
+        mim {
+            # C1 is mirrored so both top plates face the gap, capm.2a apart (plus a
+            # grid step either side).
+            set C [dict get $dev C]
+            set cb [dict get $C bb]
+            set c1x [expr {-[lindex $cb 0]}]
+            set c2x [expr {$c1x - 2 * [lindex [dict get $C cm] 0] + [rule capm.space] + 4 * [rule grid]}]
+            dict set g c1x $c1x
+            dict set g c2x $c2x
+            dict set g xc [expr {max($c2x + [lindex $cb 2], $xc_logic)}]
+            dict set g vx_tap [expr {($c1x + $c2x) / 2.0}]
+        }
+        mos {
+            # centred on the cell; tapped over the middle of the finger nearest the
+            # centre line, as far from the S/D strips as a finger allows
+            set M [dict get $dev CM]
+            lassign [dict get $M bb] bx0 - bx1
+            set xc [expr {max($xc_logic, $bx1 - $bx0)}]
+            set ox [snap [expr {$xc / 2.0 - ($bx0 + $bx1) / 2.0}]]
+            set best {}
+            for {set k 0} {$k < [dict get $M nf]} {incr k} {
+                set x [expr {$ox + [dict get $M xs] + ($k + 0.5) * [dict get $M pitch]}]
+                if {$best eq {} || abs($x - $xc / 2.0) < abs($best - $xc / 2.0)} { set best $x }
+            }
+            dict set g xc $xc
+            dict set g det_x $ox
+            dict set g vx_tap [snap $best]
+        }
+        mom {
+            set w [dict get $dev MOM width]
+            set xc [expr {max($xc_logic, $w)}]
+            dict set g xc $xc
+            dict set g det_x [snap [expr {($xc - $w) / 2.0}]]
+            dict set g vx_tap [snap [expr {$xc / 2.0}]]
+        }
+    }
+    return $g
+}
+
+# Draws the detector and its tie to the VX track at xmid; the MOS and MOM strips
+# cross the nfet row where XCB's metal4 (B) does too, so they keep met4.2 from it.
+proc rclamp::draw_detector {dev g xmid} {
+    variable m3_hw
+    variable stack_w
+    set det [param detector]
+    if {$det ne "mim"} {
+        set bx [cb_strip_x $dev $g]
+        if {abs($xmid - $bx) - $m3_hw - $stack_w / 2.0 < [rule met4.space] - 1e-6} {
+            error "rclamp: the $det detector's VX strip at x = $xmid meets XCB's metal4 at $bx"
+        }
+    }
+    switch $det {
+        mim { draw_caps $dev $g $xmid }
+        mos { draw_mos $dev $g $xmid }
+        mom { draw_mom $dev $g $xmid }
+    }
+}
+
+# The detector's only tie to VX: one via3 from its metal4 onto the VX track.  The
+# capopen fault leaves it out, so the detector floats and VX keeps only its wiring
+# capacitance.
+proc rclamp::vx_tie {x y} {
+    if {[param fault] ne "capopen"} {
+        via_at via3 $x $y
+    }
+}
+
+# A metal4 strip from y_top down over the VSS2 rail and the nfet row to the VX track,
+# tied there (vx_tie).
+proc rclamp::vx_strip {g x y_top} {
+    variable m3_hw
+    set y_lo [dict get $g y_lo]
+    rect m4 [expr {$x - $m3_hw}] [expr {$y_lo - $m3_hw}] [expr {$x + $m3_hw}] $y_top
+    vx_tie $x $y_lo
+}
+
+# ::layout_detector_box, for the tool's detector-area figure.
+proc rclamp::detector_box {x0 y0 x1 y1} {
+    set ::layout_detector_box [lmap v [list $x0 $y0 $x1 $y1] {format %.3f [snap $v]}]
+}
+
+# XCM on the VSS2 rail: the ring's metal1 sits on the rail's top edge and every S/D
+# strip runs down on its own metal1 width into it; the gate pads are joined by a
+# metal1 bus, stacked up to metal4 at the tap.
+proc rclamp::draw_mos {dev g xmid} {
+    set M [dict get $dev CM]
+    set ox [dict get $g det_x]
+    lassign [dict get $M ring_m1] - ry0 - ry1
+    set oy [expr {[dict get $g vss2_top] - $ry0}]
+    place [dict get $M cell] $ox $oy
+    lassign [dict get $M strip_m1] sx0 - sx1
+    set hw [expr {($sx1 - $sx0) / 2.0}]
+    for {set j 0} {$j <= [dict get $M nf]} {incr j} {
+        set x [expr {$ox + [dict get $M xs] + $j * [dict get $M pitch]}]
+        rect m1 [expr {$x - $hw}] [expr {$oy + $ry1}] [expr {$x + $hw}] [expr {$oy + [dict get $M ym]}]
+    }
+    lassign [dict get $M pads_m1] px0 - px1
+    gate_bus_top $M [expr {$ox + $px0}] [expr {$ox + $px1}] $oy
+    set pady [expr {$oy + ([dict get $M padt_lo] + [dict get $M padt_hi]) / 2.0}]
+    stack m1 m4 $xmid $pady
+    vx_strip $g $xmid $pady
+    lassign [dict get $M bb] bx0 by0 bx1 by1
+    detector_box [expr {$ox + $bx0}] [expr {$oy + $by0}] [expr {$ox + $bx1}] [expr {$oy + $by1}]
+}
+
+# mom_float leaves this gap between the MOM's VSS bar and the 3 um VSS2 rail open:
+# met1.3b/met2.3b (spacing to wide metal), so that fault is DRC-clean as drawn.
+proc rclamp::mom_tie_gap {} {
+    return [expr {max([rule met1.wide.space], [rule met2.wide.space])}]
+}
+
+# The MOM cell mom_tie_gap above the VSS2 rail.  VSS: its bottom bar tied to the
+# rail's top edge by links on the metals both have (mom_float leaves them out: the VSS
+# fingers float).  VX: its top bar stacked up to metal4 at the tap, within the bar's
+# height where the vias fit, and the metal4 strip down to the VX track.
+proc rclamp::draw_mom {dev g xmid} {
+    variable rail2_layers
+    variable stack_w
+    variable mom_tie_w
+    variable mom_tie_pitch
+    set M [dict get $dev MOM]
+    set x0 [dict get $g det_x]
+    set y0 [expr {[dict get $g vss2_top] + [mom_tie_gap]}]
+    set w [dict get $M width]
+    place [dict get $M cell] $x0 $y0
+    if {[param fault] ne "mom_float"} {
+        set n [expr {max(1, int(ceil($w / $mom_tie_pitch)))}]
+        set lw [expr {min($mom_tie_w, $w)}]
+        for {set i 0} {$i < $n} {incr i} {
+            set xl [expr {$x0 + ($n > 1 ? $i * ($w - $lw) / ($n - 1) : ($w - $lw) / 2.0)}]
+            foreach m [dict get $M layers] {
+                if {$m in $rail2_layers} {
+                    rect $m $xl [dict get $g vss2_top] [expr {$xl + $lw}] $y0
+                }
+            }
+        }
+    }
+    # VX: the stack's pads on the metals between the bar and metal4 meet their
+    # minimum area (met2.6, met3.6) within the bar's height
+    set top [lindex [dict get $M layers] end]
+    set ms [metals]
+    set up [lrange $ms [lsearch $ms $top] [lsearch $ms m4]]
+    lassign [dict get $M bus_a] - ay0 - ay1
+    set h [expr {$ay1 - $ay0}]
+    foreach k [strap_kinds $up] { set h [expr {max($h, [::layout::via_min_region $k])}] }
+    set sw $stack_w
+    foreach m [lrange $up 1 end-1] {
+        set sw [expr {max($sw, [snap_up [expr {[rule [string map {m met} $m].area] / $h}]])}]
+    }
+    set ya [expr {$y0 + $ay0}]
+    via_stack $top m4 [expr {$xmid - $sw / 2.0}] $ya [expr {$xmid + $sw / 2.0}] [expr {$ya + $h}]
+    vx_strip $g $xmid [expr {$ya + $h}]
+    lassign [dict get $M box] bx0 by0 bx1 by1
+    detector_box [expr {$x0 + $bx0}] [expr {$y0 + $by0}] [expr {$x0 + $bx1}] [expr {$y0 + $by1}]
 }
 
 # Top plates joined on metal4 in the gap between the caps and tapped down to the
-# VX track; bottom plates strapped to VSS2 with via2 below the capm edge.  The capopen
-# fault leaves out that one via3, the only tie of both top plates to VX: the plates
-# and their metal4 float, and VX keeps only its wiring capacitance.
+# VX track (vx_tie); bottom plates strapped to VSS2 with via2 below the capm edge.
 proc rclamp::draw_caps {dev g xmid} {
     set cb [dict get $dev C bb]
     set half [lindex $cb 2]
@@ -846,9 +1095,7 @@ proc rclamp::draw_caps {dev g xmid} {
     set cy [dict get $g cy]
     set y_lo [dict get $g y_lo]
     rect m4 [expr {$c1x + $half - 0.75}] [expr {$y_lo - 0.5}] [expr {$c2x - $half + 0.75}] [expr {$cy + 10.0}]
-    if {[param fault] ne "capopen"} {
-        via_at via3 $xmid $y_lo
-    }
+    vx_tie $xmid $y_lo
     # One metal3 region for both plates: otherwise each plate is "unrelated
     # metal3" within capm.11 of the other cap's capm.
     rect m3 [expr {$c1x + $half - 0.1}] [expr {$cy + [lindex $cb 1]}] \
@@ -859,6 +1106,8 @@ proc rclamp::draw_caps {dev g xmid} {
         rect m3 [expr {$x - $half + 0.53}] [expr {$v1 + 0.1}] [expr {$x + $half - 0.53}] [expr {$v2 + 0.2}]
         via via2 [expr {$x - $half + 0.53}] [expr {$v1 + 0.1}] [expr {$x + $half - 0.53}] [expr {$v2 - 0.2}]
     }
+    # the pair and its plate straps (down into the rail)
+    detector_box [expr {$c1x - $half}] [expr {$v1 + 0.1}] [expr {$c2x + $half}] [expr {$cy + [lindex $cb 3]}]
 }
 
 # XCB: bottom plate (metal3) straight onto the VDD rail with a via2 array; top
@@ -878,9 +1127,7 @@ proc rclamp::draw_cb {dev g} {
     rect m3 $x1 [expr {[dict get $g vdd_y] + 0.3}] $x2 [expr {$y + [lindex $cbb 1] + 0.1}]
     via via2 [expr {$x1 + 0.2}] [expr {[dict get $g vdd_y] + 0.3}] [expr {$x2 - 0.2}] \
         [expr {[dict get $g vdd_top] - 0.2}]
-    # Over the plate centre, but no further right than XN3's gate pad reaches.
-    set bx [expr {min($x + ([lindex $cm 0] + [lindex $cm 2]) / 2.0, \
-        [dict get $g nx3] + [dict get $dev XN3 ph] - 0.4)}]
+    set bx [cb_strip_x $dev $g]
     set by [expr {[dict get $g ny3] + [dict get $dev XN3 py]}]
     stack m1 m4 $bx $by
     set cx [expr {$x + ([lindex $cm 0] + [lindex $cm 2]) / 2.0}]
@@ -888,6 +1135,14 @@ proc rclamp::draw_cb {dev g} {
     vwire m4 $bx $cy $by $m3_hw
     # a short XN3 (L = 3) leaves its pad left of the plate: metal4 across to the centre
     if {$bx < $cx} { hwire m4 [expr {$bx - $m3_hw}] $cx $cy $m3_hw }
+}
+
+# x of XCB's metal4 strip up to XN3's gate pad (B): over the plate centre, but no
+# further right than XN3's gate pad reaches.
+proc rclamp::cb_strip_x {dev g} {
+    set cm [dict get $dev CB cm]
+    return [expr {min([dict get $g cbx] + ([lindex $cm 0] + [lindex $cm 2]) / 2.0, \
+        [dict get $g nx3] + [dict get $dev XN3 ph] - 0.4)}]
 }
 
 # ---------------------------------------------------------------- planted faults
@@ -934,7 +1189,7 @@ proc rclamp::spacing_stub {blk} {
 proc rclamp::far_ring {} {
     variable far_gap
     variable far_strap_w
-    lassign [cellbox rclamp] x0 y0 x1 y1
+    lassign [cellbox [param cell]] x0 y0 x1 y1
     set hw [ptap_ring_hw]
     set d [expr {$far_gap + [dict get $hw psd]}]
     set yb [expr {$y0 - $d}]
@@ -953,16 +1208,29 @@ proc rclamp::draw {} {
     variable ring_gap
     variable rail_w
     variable faults
+    variable detectors
     set fault [param fault]
     if {$fault ni $faults} {
         error "rclamp: unknown fault '$fault' (known: [join $faults {, }])"
     }
+    set det [param detector]
+    if {$det ni $detectors} {
+        error "rclamp: unknown detector '$det' (known: [join $detectors {, }])"
+    }
+    if {$fault eq "mom_float" && $det ne "mom"} {
+        error "rclamp: fault mom_float needs detector mom, not $det"
+    }
     # only the spacing fault marks where it was planted
-    unset -nocomplain ::layout_fault_mark
+    unset -nocomplain ::layout_fault_mark ::layout_detector_box
+    # lib/layout measures generated cells with `box values` in Magic's default units,
+    # and the generators draw in them: under a caller's `units microns` (one drawing a
+    # second variant in the same session) both came out a thousandfold off
+    set units [units]
+    units default
     # All generation and measuring first: both load other cells.
     set dev [make_logic]
     set dis [discharge_cells [param discharge_w] [param discharge_nf] [param discharge_l] $fault]
-    open_top rclamp
+    open_top [param cell]
     set ring [ring_spec $fault]
     set g [plan_x $dev]
     set px [discharge_plan_x $dis [dict get $g xc]]
@@ -991,6 +1259,7 @@ proc rclamp::draw {} {
     area_port VSS 2 $brail_layers 0 0 $xc $rail_w
     select top cell
     select clear
+    units {*}$units
     set ::rclamp_report [dict create blk $blk px $px g $g]
 }
 

@@ -7,39 +7,47 @@ test cli-usage-1 {no arguments prints usage and exits 2} -body {
 
 test cli-unknown-command {unknown command} -body {
     usrail_cli frobnicate rclamp
-} -result {1 {usrail: unknown command 'frobnicate' (known: sim, layout, drc, lvs, guardring, pex, wire, faults, sweep, check, signoff; usrail --help)}}
+} -result {1 {usrail: unknown command 'frobnicate' (known: sim, layout, drc, lvs, guardring, pex, wire, momcap, faults, sweep, check, signoff, datasheet; usrail --help)}}
 
 test cli-unknown-cell {unknown cell} -body {
     usrail_cli drc nosuchcell
-} -result {1 {usrail: unknown cell 'nosuchcell' (known: rclamp, sram8t)}}
+} -result {1 {usrail: unknown cell 'nosuchcell' (known: rclamp_mim, rclamp_mom, rclamp_mos, sram8t)}}
+
+test cli-unknown-cell-2 {the clamp's folder is not a cell: its variants are} -body {
+    usrail_cli signoff rclamp
+} -result {1 {usrail: unknown cell 'rclamp' (known: rclamp_mim, rclamp_mom, rclamp_mos, sram8t)}}
+
+test cli-momcap-1 {momcap on a cell without a drawn MOM says so} -body {
+    usrail_cli momcap rclamp_mim
+} -result {1 {usrail: cell rclamp_mim has no row measured by momcap (no drawn MOM)}}
 
 test cli-unknown-corner {unknown corner} -body {
-    usrail_cli sim rclamp --corners tt27,zz99
+    usrail_cli sim rclamp_mim --corners tt27,zz99
 } -result {1 {usrail: unknown corner 'zz99' (known: ttm40, tt27, tt85, ffm40, ff27, ff85, ssm40, ss27, ss85, sfm40, sf27, sf85, fsm40, fs27, fs85)}}
 
 test cli-unknown-view {unknown view} -body {
-    usrail_cli sim rclamp --view behavioural
+    usrail_cli sim rclamp_mos --view behavioural
 } -result {1 {usrail: unknown view 'behavioural' (known: schematic, extracted)}}
 
 test cli-bad-option {unknown option} -body {
-    lindex [usrail_cli lvs rclamp --fast 1] 0
+    lindex [usrail_cli lvs rclamp_mim --fast 1] 0
 } -result 1
 
 test cli-bad-jobs {--jobs must be a positive integer} -body {
-    usrail_cli lvs rclamp --jobs zero
+    usrail_cli lvs rclamp_mim --jobs zero
 } -result {1 {usrail: --jobs must be an integer >= 1}}
 
 test cli-bad-mc {--mc-runs must be an integer >= 0} -body {
-    usrail_cli sim rclamp --mc-runs -1
+    usrail_cli sim rclamp_mom --mc-runs -1
 } -result {1 {usrail: --mc-runs must be an integer >= 0}}
 
 test cli-sweep-1 {sweep without values says how to call it} -body {
-    usrail_cli sweep rclamp discharge_w
-} -result {1 {usrail: sweep needs a parameter and values: usrail sweep rclamp PARAM V1,V2,...}}
+    usrail_cli sweep rclamp_mim discharge_w
+} -result {1 {usrail: sweep needs a parameter and values: usrail sweep rclamp_mim PARAM V1,V2,...}}
 
 test cli-sweep-2 {sweep of a parameter the cell does not have} -body {
-    usrail_cli sweep rclamp discharge_x 1,2 --layout no
-} -result {1 {usrail: cell rclamp has no parameter 'discharge_x' (known: discharge_w, discharge_wf, discharge_l, discharge_nf, fast_w, fast_wf, fast_l, fast_nf, bleed_w, bleed_l)}}
+    usrail_cli sweep rclamp_mim discharge_x 1,2 --layout no
+} -result {1 {usrail: cell rclamp_mim has no parameter 'discharge_x' (known: detector, detector_c, mim_w, mos_wf, mos_nf, mos_l, mos_w, mom_fx, mom_l, mom_my, mom_w, mom_s, mom_gap, discharge_w, discharge_wf, discharge_l, discharge_nf, fast_w, fast_wf, fast_l, fast_nf, bleed_w, bleed_l)}}
 
 test cli-cornerset-1 {--corners takes corner-set names} -body {
     usrail::spec::select_corners [usrail::spec::load] ci,tt85
@@ -47,12 +55,12 @@ test cli-cornerset-1 {--corners takes corner-set names} -body {
 
 # nokit: the kit is missing or unknown; usrail must say so and name what it looked for.
 test nokit-1 {nokit: PDK_ROOT points nowhere} -body {
-    lassign [usrail_cli_env {PDK_ROOT /nonexistent/pdk} layout rclamp] code out
+    lassign [usrail_cli_env {PDK_ROOT /nonexistent/pdk} layout rclamp_mim] code out
     list $code [string match "nokit: no kit directory /nonexistent/pdk/*" $out]
 } -result {1 1}
 
 test nokit-2 {nokit: PDK unset} -body {
-    lassign [usrail_cli_env {PDK {}} drc rclamp] code out
+    lassign [usrail_cli_env {PDK {}} drc rclamp_mos] code out
     list $code [string match "nokit: environment variable PDK is not set*" $out]
 } -result {1 1}
 
@@ -60,13 +68,13 @@ test nokit-3 {nokit: a kit without the ngspice library is named} -setup {
     set fake [file join [tcltest::temporaryDirectory] fakepdk]
     file mkdir [file join $fake sky130A libs.tech]
 } -body {
-    lassign [usrail_cli_env [list PDK_ROOT $fake PDK sky130A] sim rclamp] code out
+    lassign [usrail_cli_env [list PDK_ROOT $fake PDK sky130A] sim rclamp_mom] code out
     list $code [string match "nokit: kit file missing: */combined/sky130.lib.spice (spice_lib)" $out]
 } -cleanup {
     file delete -force $fake
 } -result {1 1}
 
 test cli-check-nokit {check needs no kit: it reads the spec and the figures} -body {
-    lassign [usrail_cli_env {PDK_ROOT /nonexistent/pdk} check rclamp] code out
+    lassign [usrail_cli_env {PDK_ROOT /nonexistent/pdk} check rclamp_mim] code out
     list $code [regexp {UNMET \(\d+\):} $out]
 } -result {0 1}

@@ -143,11 +143,11 @@ test edges-ring-inside {n-diffusion 14.9 um from the ring's licon: the gate pass
 # ---- the factor-2 rule (usrail::spec::check_limits through spec::load), the other way
 # round from spec.test's cases: a limit tightened by exactly 2x loads, by 2.02x is refused.
 test edges-factor2-tight-le {a <= limit at half the brief (2.0x) loads} -body {
-    dict get [usrail::spec::load [case spec limit_tight_ok.spec]] rows leak limit
+    dict get [usrail::spec::load [case spec limit_tight_ok.spec]] rows demo leak limit
 } -result {<= 250}
 
 test edges-factor2-tight-ge {a >= limit at twice the brief (2.0x) loads} -body {
-    dict get [usrail::spec::load [case spec limit_double_ok.spec]] rows ontime limit
+    dict get [usrail::spec::load [case spec limit_double_ok.spec]] rows demo ontime limit
 } -result {>= 600}
 
 foreach {name pattern} {
@@ -210,8 +210,8 @@ proc sim_catch_edge {row file line} {
     set spec [usrail::spec::load]
     set text [case_text faults $file]
     if {![regsub -line {^(vpeak|t_on)\s*=.*$} $text $line text]} { error "no figure line in $file" }
-    set r [usrail::faults::run_figure ss85 $text [dict get $spec rows $row measure] 0]
-    return [dict get [usrail::faults::sim_verdict $row [dict get $spec rows $row] [list $r]] caught]
+    set r [usrail::faults::run_figure ss85 $text [dict get $spec rows rclamp_mim $row measure] 0]
+    return [dict get [usrail::faults::sim_verdict $row [dict get $spec rows rclamp_mim $row] [list $r]] caught]
 }
 
 test edges-catch-sim-le-past {rail_peak_v (<= 3.6 V) at 3.6036 V, 0.1 % past: caught} -body {

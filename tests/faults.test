@@ -84,31 +84,39 @@ test faults-lvs-5 {the same good layout matches: no fault to catch} -body {
 } -result 0
 
 # ---- catchers and the cell's fault list
-test faults-catchers-1 {every rclamp fault names a check or a simulated rclamp row} -body {
-    usrail::faults::check_catchers [usrail::spec::load] [usrail::cell::load rclamp]
-} -result {}
+test faults-catchers-1 {every fault of every clamp variant names a check or a row of its own that can catch it} -body {
+    lmap cell {rclamp_mim rclamp_mos rclamp_mom} {
+        usrail::faults::check_catchers [usrail::spec::load] [usrail::cell::load $cell]
+    }
+} -result {{} {} {}}
 
-test faults-catchers-2 {a fault caught by an unknown row is refused, one line} -body {
-    set info [dict create name rclamp faults {f1 {catcher no_such_row expect {}}}]
-    catch {usrail::faults::check_catchers [usrail::spec::load] $info} msg
-    set msg
-} -result {usrail: cell rclamp: fault f1 names catcher 'no_such_row', neither drc, lvs, guardring nor a simulated row of rclamp}
+test faults-catchers-2 {a fault caught by an unknown row, or by a row that has no limit or is not the MOM's, is refused, one line} -body {
+    set spec [usrail::spec::load]
+    lmap {cell row} {rclamp_mim no_such_row rclamp_mom mom_c_vx rclamp_mim area_total rclamp_mim mom_c_design_err} {
+        catch {usrail::faults::check_catchers $spec [dict create name $cell faults [list f1 [list catcher $row expect {}]]]} msg
+        set msg
+    }
+} -result {{usrail: cell rclamp_mim: fault f1 names catcher 'no_such_row', neither drc, lvs, guardring nor a simulated row of rclamp_mim nor a limited row of its MOM} {usrail: cell rclamp_mom: fault f1 names catcher 'mom_c_vx', neither drc, lvs, guardring nor a simulated row of rclamp_mom nor a limited row of its MOM} {usrail: cell rclamp_mim: fault f1 names catcher 'area_total', neither drc, lvs, guardring nor a simulated row of rclamp_mim nor a limited row of its MOM} {usrail: cell rclamp_mim: fault f1 names catcher 'mom_c_design_err', neither drc, lvs, guardring nor a simulated row of rclamp_mim nor a limited row of its MOM}}
 
-test faults-catchers-3 {the brief's faults: w10 by the peak rail voltage, capopen by the on-time} -body {
-    set f [dict get [usrail::cell::load rclamp] faults]
-    list [dict get $f w10 catcher] [dict get $f capopen catcher] [dict get $f spacing expect] [dict get $f width expect]
-} -result {rail_peak_v on_time_ss met1.2 XMD}
+test faults-catchers-3 {the brief's faults: w10 by the peak rail voltage, capopen by the on-time, for each detector; the MOM's floating finger set by its capacitance gate} -body {
+    set out {}
+    foreach cell {rclamp_mim rclamp_mos rclamp_mom} {
+        set f [dict get [usrail::cell::load $cell] faults]
+        lappend out [list [dict get $f w10 catcher] [dict get $f capopen catcher] [dict get $f spacing expect] [dict get $f width expect]]
+    }
+    list {*}$out [usrail::faults::catcher_kind [usrail::spec::load] rclamp_mom [dict get [usrail::cell::load rclamp_mom] faults mom_float catcher]]
+} -result {{rail_peak_v on_time_ss met1.2 XMD} {rail_peak_v on_time_ss met1.2 XMD} {rail_peak_v on_time_ss met1.2 XMD} momcap}
 
 # ---- simulated rows: outputs of the fault runs (tests/cases/faults/README), judged as
 # the faults step judges each run at a row's corners.
 proc sim_verdict {row args} {
     set spec [usrail::spec::load]
-    set measure [dict get $spec rows $row measure]
+    set measure [dict get $spec rows rclamp_mim $row measure]
     set runs {}
     foreach {corner file code} $args {
         lappend runs [usrail::faults::run_figure $corner [case_text faults $file] $measure $code]
     }
-    return [usrail::faults::sim_verdict $row [dict get $spec rows $row] $runs]
+    return [usrail::faults::sim_verdict $row [dict get $spec rows rclamp_mim $row] $runs]
 }
 
 test faults-sim-1 {w10: a peak cut by the 3.9 V guard is at least 3.9 V, past 3.6 V: caught} -body {
@@ -143,12 +151,12 @@ test faults-sim-6 {a crash, a failed .meas, a non-zero exit: not caught, and say
 test faults-sim-7 {a guard-cut figure cannot show a >= limit broken} -body {
     set spec [usrail::spec::load]
     set run [dict create corner ss85 value 1e-7 note "stopped by runaway guard: lower bound" problems {}]
-    dict get [usrail::faults::sim_verdict on_time_ss [dict get $spec rows on_time_ss] [list $run]] caught
+    dict get [usrail::faults::sim_verdict on_time_ss [dict get $spec rows rclamp_mim on_time_ss] [list $run]] caught
 } -result 0
 
 test faults-sim-8 {no run at all: not caught} -body {
     set spec [usrail::spec::load]
-    dict get [usrail::faults::sim_verdict on_time_ss [dict get $spec rows on_time_ss] {}] line
+    dict get [usrail::faults::sim_verdict on_time_ss [dict get $spec rows rclamp_mim on_time_ss] {}] line
 } -result {on_time_ss: no run}
 
 test faults-sim-9 {a transient interrupted without its guard firing: not caught} -body {

@@ -34,9 +34,9 @@ test ngspice-6 {on-time figure read with its from/to trailer} -body {
 test ngspice-measures-1 {every rclamp row takes a measurement its bench makes} -body {
     set spec [usrail::spec::load]
     set bad {}
-    dict for {id row} [usrail::spec::rows_of_cell $spec rclamp] {
+    dict for {id row} [usrail::spec::rows_of_cell $spec rclamp_mim] {
         if {![usrail::spec::is_sim_row $row]} { continue }
-        set have [usrail::ngspice::measures [usrail::ngspice::bench_file rclamp [dict get $row bench]]]
+        set have [usrail::ngspice::measures [usrail::ngspice::bench_file rclamp_mim [dict get $row bench]]]
         if {[dict get $row measure] ni $have} { lappend bad $id }
     }
     set bad
@@ -71,15 +71,15 @@ test ngspice-gmin-3 {each stepping warning is recovered, never a problem by itse
 
 test ngspice-render-1 {a bench template is fed the spec's conditions, a row's override wins} -body {
     set spec [usrail::spec::load]
-    set c [usrail::spec::row_conditions $spec [dict get $spec rows rail_peak_v_10pf]]
-    set t [usrail::ngspice::render rclamp bench_esd_pulse $c]
+    set c [usrail::spec::row_conditions $spec [dict get $spec rows rclamp_mim rail_peak_v_10pf]]
+    set t [usrail::ngspice::render rclamp_mim bench_esd_pulse $c]
     list [regexp -line {^Crail vdd 0 10p$} $t] [regexp {@} $t] \
         [regexp -line {^Besd .*time < 10n.*1\*time/10n.*exp\(-\(time-10n\)/150n\)} $t] \
         [regexp -line {^stop when v\(vdd\) > 3.9$} $t]
 } -result {1 0 1 1}
 
 test ngspice-render-2 {a condition the spec does not give is a one-line error naming it} -body {
-    catch {usrail::ngspice::render rclamp bench_esd_pulse {vdd 1.2}} msg
+    catch {usrail::ngspice::render rclamp_mim bench_esd_pulse {vdd 1.2}} msg
     string match {usrail: bench */bench_esd_pulse.spice: no condition for @*@ in the spec} $msg
 } -result 1
 
@@ -190,7 +190,7 @@ test ngspice-exitcode {a run that printed its figures but exited non-zero fails}
 # last value that passed; when none passed its figure says so and fails its target.
 proc search_judged {id output} {
     set spec [usrail::spec::load]
-    set row [dict get $spec rows $id]
+    set row [dict get $spec rows rclamp_mim $id]
     set m [dict get $row measure]
     set r [usrail::ngspice::parse [case_text ngspice $output] $m]
     set f [usrail::figure $id [dict get $r figures $m] view schematic corner ss85 note [usrail::ngspice::figure_note $r $m]]
@@ -249,13 +249,21 @@ test ngspice-search-timestep {in a search deck a transient aborted by "Timestep 
         [string match "*Timestep too small*" [lindex [dict get [usrail::ngspice::parse $other i_pulse_max] problems] 0]]
 } -result {{} 2.000000e+00 1 1}
 
-test ngspice-search-exitcode {ngspice's exit code 1 after a search value's aborted transient is expected; after any other run it fails} -body {
+test ngspice-search-exitcode {ngspice's exit code 1 after a search value's aborted or step-bound-stopped transient is expected; after any other run, or any other code, it fails} -body {
     set dir [scratch parsers search_exit]
     usrail::write_text [file join $dir run.out] [case_text ngspice search_pulse_timestep.out]
     set job [dict create name demo/search dir $dir feeds {pulse_max_i i_pulse_max} mc {} view schematic corner tt85 inputs {}]
+    # search_pulse_stepbound_exit1.out: the MOS detector's pulse search at ff85, whose
+    # 2.5 A transient stopped at its step bound, ngspice exiting 1
+    set bound [scratch parsers bound_exit]
+    usrail::write_text [file join $bound run.out] [case_text ngspice search_pulse_stepbound_exit1.out]
+    set job2 [dict create name demo/bound dir $bound feeds {pulse_max_i i_pulse_max} mc {} view schematic corner ff85 inputs {}]
+    # the same output made a plain run (no search protocol line): its stop is a failure
     set plain [scratch parsers plain_exit]
-    usrail::write_text [file join $plain run.out] [case_text ngspice search_pulse_stepbound.out]
-    set job2 [dict create name demo/plain dir $plain feeds {pulse_max_i i_pulse_max} mc {} view schematic corner ttm40 inputs {}]
+    usrail::write_text [file join $plain run.out] [string map {"usrail search: a transient stopped short" "usrail search: a transient cut short"} \
+        [case_text ngspice search_pulse_stepbound_exit1.out]]
+    set job3 [dict create name demo/plain dir $plain feeds {pulse_max_i i_pulse_max} mc {} view schematic corner ff85 inputs {}]
     list [usrail::flow::collect_sims [list $job] {demo/search 1}] [usrail::flow::collect_sims [list $job] {demo/search 2}] \
-        [usrail::flow::collect_sims [list $job2] {demo/plain 1}]
-} -result {{} {{demo/search: ngspice exit code 2}} {{demo/plain: ngspice exit code 1}}}
+        [usrail::flow::collect_sims [list $job2] {demo/bound 1}] [usrail::flow::collect_sims [list $job2] {demo/bound 2}] \
+        [string match "demo/plain: stopped at its step bound*ngspice exit code 1" [lindex [usrail::flow::collect_sims [list $job3] {demo/plain 1}] 0]]
+} -result {{} {{demo/search: ngspice exit code 2}} {} {{demo/bound: ngspice exit code 2}} 1}

@@ -94,7 +94,7 @@ test report-unmet-2 {once released, a binding miss fails check} -body {
 test report-missing-1 {a missing corner fails the row though the others pass} -body {
     with_figures figures.tcl {
         set saved [usrail::spec::load [case spec minimal.spec]]
-        dict set saved rows ontime corners {tt27 ss85}
+        dict set saved rows demo ontime corners {tt27 ss85}
         set j [usrail::report::judge_cell $saved demo [usrail::report::collect demo]]
         list [dict get $j {ontime schematic} status] [dict get $j {ontime schematic} why]
     }
@@ -161,8 +161,8 @@ test report-edge-stretch {a stretch row past its target prints in lower case and
 } -result fail
 
 test report-pex-2 {pex_meets counts binding lines only: a stretch miss in the extracted view does not fail it} -body {
-    set judged [dict create {a extracted} {status PASS} {b extracted} {status fail} {c schematic} {status FAIL}]
-    dict get [lindex [usrail::report::pex_figure $judged] 0] value
+    set judged [dict create {a extracted} {status PASS stale {}} {b extracted} {status fail stale {}} {c schematic} {status FAIL stale {}}]
+    dict get [lindex [dict get [usrail::calc::derive {all_pass extracted} [dict create lines $judged params {}]] figures] 0] value
 } -result 1
 
 test report-collect-1 {the faults step's count is collected; the planted faults' own runs and sweeps are not} -body {

@@ -13,7 +13,7 @@ proc procs_under {dir} {
 
 test runs-interrupt {Ctrl-C (SIGINT to usrail) ends the tool and every ngspice it started} -body {
     set build [scratch runs interrupt]
-    set chan [open |[list env USRAIL_BUILD=$build [file join $::repo bin usrail] sim rclamp --mc-runs 40 --jobs 2 2>@1] r]
+    set chan [open |[list env USRAIL_BUILD=$build [file join $::repo bin usrail] sim rclamp_mim --mc-runs 40 --jobs 2 2>@1] r]
     set pid [lindex [pid $chan] end]
     # wait, by count of polls, until ngspice runs are going in the build folder
     set running {}
@@ -37,9 +37,9 @@ foreach {name build} {
         set file [file join [scratch runs unwritable] afile]
         usrail::write_text $file "a file where the build folder should go\n"
         set b [string map [list FILE $file] $build]
-        lassign [usrail_cli_env [list USRAIL_BUILD $b] layout rclamp] code out
+        lassign [usrail_cli_env [list USRAIL_BUILD $b] layout rclamp_mim] code out
         list $code [llength [split [string trim $out] \n]] \
-            [string match "usrail: cannot write the build folder $b/rclamp/layout: * (set USRAIL_BUILD to a folder you can write)" $out]
+            [string match "usrail: cannot write the build folder $b/rclamp_mim/layout: * (set USRAIL_BUILD to a folder you can write)" $out]
     } -result {1 1 1}
 }
 

@@ -139,7 +139,7 @@ test setup-nokit-3 {a kit folder without the files usrail reads: one nokit line 
 } -result {1 1 1}
 
 test setup-nokit-usrail {PDK=nokit: bin/usrail sim stops with the same one-line nokit error} -body {
-    lassign [usrail_cli_env [list PDK_ROOT $::setup_kit PDK nokit] sim rclamp] code out
+    lassign [usrail_cli_env [list PDK_ROOT $::setup_kit PDK nokit] sim rclamp_mos] code out
     list $code [string map [list $::setup_tmp TMP] $out]
 } -result {1 {nokit: no kit directory TMP/kit/nokit (from $PDK_ROOT/$PDK)}}
 

@@ -7,6 +7,9 @@
 #   ROW          a simulated spec row: the fault is RC-extracted and simulated at the
 #                row's corners; some run must give a measured figure on the failing side,
 #                and a crash or a missing figure in any run leaves it "not caught"
+#   ROW          a row of the drawn MOM (measured by momcap, or calculated from such
+#                rows): the fault's MOM figures are measured (lib/usrail/momcap.tcl), and
+#                the row judged on them must fail on a measured figure
 # Every verdict is {caught 0|1 line TEXT}; the line says why when it is not caught.
 
 namespace eval usrail::faults {
@@ -22,6 +25,12 @@ proc usrail::faults::run {spec info opts} {
     set verdicts [sim_catch_all $spec $info $base [dict get $opts jobs]]
     variable layout_checks
     dict for {fault f} $faults {
+        if {[catcher_kind $spec $cell [dict get $f catcher]] eq "momcap"} {
+            if {[catch {momcap_catch $spec $info $f [file join $base $fault]} v]} {
+                set v [dict create caught 0 line "the MOM figures were not measured: $v"]
+            }
+            dict set verdicts $fault $v
+        }
         if {[dict get $f catcher] ni $layout_checks} { continue }
         # a check that cannot run has caught nothing: say why, go on with the others
         if {[catch {layout_catch $info $fault $f [file join $base $fault]} v]} {
@@ -45,18 +54,58 @@ proc usrail::faults::run {spec info opts} {
     return $missed
 }
 
-# A catcher is a layout check or a simulated row of the same cell.
+# A catcher is a layout check, a simulated row of the same cell, or a row of its drawn
+# MOM that has a limit.
 proc usrail::faults::check_catchers {spec info} {
     variable layout_checks
     set cell [dict get $info name]
     dict for {fault f} [dict get $info faults] {
         set c [dict get $f catcher]
         if {$c in $layout_checks} { continue }
-        if {![dict exists $spec rows $c] || [dict get $spec rows $c cell] ne $cell
-            || ![usrail::spec::is_sim_row [dict get $spec rows $c]]} {
-            usrail::fail "cell $cell: fault $fault names catcher '$c', neither [join $layout_checks {, }] nor a simulated row of $cell"
+        if {[catcher_kind $spec $cell $c] eq ""} {
+            usrail::fail "cell $cell: fault $fault names catcher '$c', neither [join $layout_checks {, }] nor a simulated row of $cell nor a limited row of its MOM"
         }
     }
+}
+
+# How a row catches a fault: sim (a simulated row), momcap (a row of the drawn MOM with
+# a limit: measured by momcap, or calculated from such rows and parameters), or "".
+proc usrail::faults::catcher_kind {spec cell id} {
+    if {![dict exists $spec rows $cell $id]} { return "" }
+    set row [dict get $spec rows $cell $id]
+    if {[usrail::spec::is_sim_row $row]} { return sim }
+    if {[dict get $row limit] eq "none"} { return "" }
+    switch [dict get $row bench] {
+        momcap { return momcap }
+        calc {
+            foreach op [lrange [dict get $row calc] 1 end] {
+                if {[string match param:* $op]} { continue }
+                set from [lindex [split $op /] 0]
+                if {![dict exists $spec rows $cell $from] || [dict get $spec rows $cell $from bench] ne "momcap"} { return "" }
+            }
+            return momcap
+        }
+    }
+    return ""
+}
+
+# A MOM fault: the MOM figures of the fault's layout (already built in dir/layout), and
+# the catcher judged on them as `check` would.
+proc usrail::faults::momcap_catch {spec info f dir} {
+    set cell [dict get $info name]
+    set m [usrail::momcap::measure $info [file join $dir layout] [usrail::fresh_dir [file join $dir momcap]]]
+    set id [dict get $f catcher]
+    set judged [usrail::report::judge_cell $spec $cell [lmap {row value} $m {usrail::figure $row $value}]]
+    set j [dict get $judged [list $id -]]
+    set row [dict get $spec rows $cell $id]
+    set shown [usrail::report::show_limit [dict get $row limit] [dict get $row unit]]
+    if {[dict get $j worst] eq ""} { return [dict create caught 0 line "$id: no figure ([dict get $j why])"] }
+    set got "[usrail::report::show [dict get $j worst value] [dict get $row unit]] [dict get $row unit]"
+    set vx [format "C(VX,VSS) %.4g pF" [expr {[dict get $m mom_c_vx] * 1e12}]]
+    if {[dict get $j status] eq "FAIL"} {
+        return [dict create caught 1 line "$id breaks $shown: $got ($vx)"]
+    }
+    return [dict create caught 0 line "$id within its limit $shown: $got ($vx)"]
 }
 
 # Every fault's layout, side by side.
@@ -85,7 +134,7 @@ proc usrail::faults::layout_catch {info fault f dir} {
         }
         lvs {
             set netlist [usrail::magic::extract_lvs $cell $layout $check_dir [dict get $info ports]]
-            set schematic [usrail::cell::schematic $info $check_dir]
+            set schematic [usrail::cell::schematic $info $check_dir lvs]
             return [lvs_verdict [usrail::netgen::lvs $cell $netlist $schematic $check_dir] $expect]
         }
         guardring {
@@ -156,11 +205,11 @@ proc usrail::faults::ring_verdict {v} {
 proc usrail::faults::sim_catch_all {spec info base njobs} {
     set cell [dict get $info name]
     set sim_faults [dict filter [dict get $info faults] script {fault f} {
-        expr {[dict get $f catcher] ni $usrail::faults::layout_checks}
+        expr {[catcher_kind $spec $cell [dict get $f catcher]] eq "sim"}
     }]
     set pex_jobs {}
     dict for {fault f} $sim_faults {
-        set plan [usrail::spec::row_plan $spec [dict get $f catcher]]
+        set plan [usrail::spec::row_plan $spec $cell [dict get $f catcher]]
         foreach rcx [lsort -unique [lmap c [dict get $plan corners] {dict get [usrail::spec::corner $spec $c] rcx}]] {
             set dir [usrail::fresh_dir [file join $base $fault pex $rcx]]
             lappend pex_jobs [dict merge [usrail::magic::rc_job $cell [file join $base $fault layout] $dir \
@@ -173,7 +222,7 @@ proc usrail::faults::sim_catch_all {spec info base njobs} {
     }
     set sims {}
     dict for {fault f} $sim_faults {
-        set plan [usrail::spec::row_plan $spec [dict get $f catcher]]
+        set plan [usrail::spec::row_plan $spec $cell [dict get $f catcher]]
         foreach c [dict get $plan corners] {
             set corner [usrail::spec::corner $spec $c]
             set netlist [file join $base $fault pex [dict get $corner rcx] $cell.pex.spice]
@@ -191,7 +240,7 @@ proc usrail::faults::sim_catch_all {spec info base njobs} {
             if {[dict get $job fault] ne $fault} { continue }
             lappend runs [sim_run $job [dict get $codes [dict get $job name]] $row]
         }
-        dict set verdicts $fault [sim_verdict $row [dict get $spec rows $row] $runs]
+        dict set verdicts $fault [sim_verdict $row [dict get $spec rows $cell $row] $runs]
     }
     return $verdicts
 }

@@ -2,7 +2,7 @@
 # and fails, with a one-line reason, when its check misses.
 
 namespace eval usrail::flow {
-    variable commands {sim layout drc lvs guardring pex wire faults sweep check signoff}
+    variable commands {sim layout drc lvs guardring pex wire momcap faults sweep check signoff datasheet}
     # the spec row each layout check feeds
     variable check_rows {drc drc_clean lvs lvs_match guardring guard_ring}
 }
@@ -14,10 +14,13 @@ proc usrail::flow::dispatch {command argv} {
     }
     set spec [usrail::spec::load]
     if {$command eq "check"} {
-        if {[llength $argv] > 1} { usrail::fail "check takes at most one cell" }
-        set cells [expr {[llength $argv] ? [usrail::cell::load [lindex $argv 0]] : ""}]
-        return [cmd_check $spec [expr {$cells eq "" ? [spec_cells $spec] : [dict get $cells name]}]]
+        set cell ""
+        if {[llength $argv] && ![string match --* [lindex $argv 0]]} { set argv [lassign $argv cell] }
+        set opts [usrail::parse_options $argv {corners ""}]
+        set cells [expr {$cell eq "" ? [spec_cells $spec] : [dict get [usrail::cell::load $cell] name]}]
+        return [cmd_check $spec $cells [usrail::spec::select_corners $spec [dict get $opts corners]]]
     }
+    if {$command eq "datasheet"} { return [usrail::datasheet::command $spec $argv] }
     if {![llength $argv] || [string match --* [lindex $argv 0]]} {
         usrail::fail "$command needs a cell (known: [join [usrail::cell::known] {, }])"
     }
@@ -50,7 +53,7 @@ proc usrail::flow::dispatch {command argv} {
 }
 
 proc usrail::flow::spec_cells {spec} {
-    return [lsort -unique [lmap {id row} [dict get $spec rows] {dict get $row cell}]]
+    return [usrail::spec::cells $spec]
 }
 
 proc usrail::flow::layout_dir {cell {fault none}} {
@@ -238,8 +241,12 @@ proc usrail::flow::cmd_layout {spec info opts} {
     set fault [fault_option $info $opts]
     set dir [usrail::fresh_dir [layout_home $cell $fault]]
     set area [layout_area [usrail::magic::build $info $dir $fault]]
+    set figures [list [usrail::figure area_total $area]]
+    # the detector's own box, where the layout script names one
+    set box [usrail::magic::detector_box $cell $dir]
+    if {[llength $box]} { lappend figures [usrail::figure detector_area [layout_area $box]] }
     if {$fault eq "none"} {
-        usrail::write_figures $dir [list [usrail::figure area_total $area]] [dict merge \
+        usrail::write_figures $dir $figures [dict merge \
             [dict create params [usrail::inputs::params $info] layout_src [usrail::inputs::layout_src $cell] \
                 gds [usrail::inputs::file_print [file join $dir $cell.gds]]] [usrail::inputs::tools magic]]
     }
@@ -283,7 +290,7 @@ proc usrail::flow::layout_check {info check layout_dir dir} {
         }
         lvs {
             set netlist [usrail::magic::extract_lvs $cell $layout_dir $dir [dict get $info ports]]
-            set v [usrail::netgen::lvs $cell $netlist [usrail::cell::schematic $info $dir] $dir]
+            set v [usrail::netgen::lvs $cell $netlist [usrail::cell::schematic $info $dir lvs] $dir]
             set m [dict get $v match]
             set line [expr {$m ? "LVS of $cell (GDS read back, ports [join [dict get $info ports] {, }]): circuits match uniquely, no property errors"
                 : "LVS of $cell does not match: [join [dict get $v reasons] {, }] (see [file join $dir report.out])"}]
@@ -367,6 +374,29 @@ proc usrail::flow::cmd_pex {spec info opts} {
     return 0
 }
 
+# The drawn MOM's figures (lib/usrail/momcap.tcl): the paper's estimates, the MOM cell
+# extracted alone, and the capacitance between VX and VSS of the whole cell extracted.
+proc usrail::flow::cmd_momcap {spec info opts} {
+    set cell [dict get $info name]
+    if {![has_rows $spec $cell momcap]} { usrail::fail "cell $cell has no row measured by momcap (no drawn MOM)" }
+    set layout [layout_dir $cell]
+    set dir [usrail::fresh_dir [usrail::build_dir $cell momcap]]
+    set m [usrail::momcap::measure $info $layout $dir]
+    usrail::write_figures $dir [lmap {row value} $m {usrail::figure $row $value}] [dict merge \
+        [usrail::inputs::of_layout $cell] [dict create gds [usrail::inputs::file_print [file join $layout $cell.gds]] \
+            tech [usrail::inputs::tech]] [usrail::inputs::tools magic]]
+    usrail::say [format "momcap %s: eq. (1) %.4g pF, eq. (2) %.4g pF, extracted between its terminals %.4g pF; VX to VSS in the cell %.4g pF" \
+        $cell {*}[lmap r {mom_c_eq1 mom_c_eq2 mom_c_term mom_c_vx} {expr {[dict get $m $r] * 1e12}}]]
+    return 0
+}
+
+# Whether a cell has a row measured by bench (a step's name).
+proc usrail::flow::has_rows {spec cell bench} {
+    return [expr {[dict size [dict filter [usrail::spec::rows_of_cell $spec $cell] script {id row} {
+        expr {[dict get $row bench] eq $bench}
+    }]] > 0}]
+}
+
 # The wiring figures a cell declares, from its nominal RC extraction.
 proc usrail::flow::cmd_wire {spec info opts} {
     set cell [dict get $info name]
@@ -434,7 +464,7 @@ proc usrail::flow::sweep_table {spec cell param points layouts} {
         set figs [usrail::report::collect_dir [usrail::build_dir $cell sweep $param=$v]]
         set line [list $v]
         foreach id $rows {
-            set row [dict get $spec rows $id]
+            set row [usrail::spec::row $spec $cell $id]
             set mine [usrail::report::where $figs row $id]
             if {![llength $mine]} { lappend line -; continue }
             set w [usrail::report::worst [usrail::report::direction [dict get $row limit]] $mine]
@@ -453,8 +483,9 @@ proc usrail::flow::sweep_table {spec cell param points layouts} {
 
 # ---- check and sign-off -----------------------------------------------------------------
 
-proc usrail::flow::cmd_check {spec cells} {
-    return [usrail::report::check $spec $cells]
+# selection: the corners judged ({} all): a sign-off run on a short set is checked on it.
+proc usrail::flow::cmd_check {spec cells {selection {}}} {
+    return [usrail::report::check $spec $cells $selection]
 }
 
 # The whole sign-off of a cell, in order; --corners cuts the corners (CI's short set),
@@ -468,13 +499,14 @@ proc usrail::flow::cmd_signoff {spec info opts} {
     foreach step {drc lvs guardring} {
         usrail::profile::step $step { cmd_$step $spec $info $fault_free }
     }
+    if {[has_rows $spec $cell momcap]} { usrail::profile::step momcap { cmd_momcap $spec $info $opts } }
     usrail::profile::step "sim schematic" { cmd_sim $spec $info [dict merge $opts {view schematic}] }
     usrail::profile::step pex { cmd_pex $spec $info $opts }
     if {[dict size [dict get $info wires]]} { usrail::profile::step wire { cmd_wire $spec $info $opts } }
     usrail::profile::step "sim extracted" { cmd_sim $spec $info [dict merge $opts {view extracted}] }
     usrail::profile::step faults { cmd_faults $spec $info $opts }
     usrail::say ""
-    set code [cmd_check $spec [list $cell]]
+    set code [cmd_check $spec [list $cell] [dict get $opts corners]]
     set table [usrail::profile::table]
     usrail::write_text [usrail::build_dir $cell profile.txt] $table
     usrail::say "\nprofile of the sign-off ([dict get $opts jobs] jobs at a time):\n[string trimright $table]"

@@ -13,6 +13,7 @@
 #   faults      the planted faults the cell declares and what must catch each
 #   catchers    the run plans of the rows that catch simulated faults
 #   rules       the named rule numbers a check reads (the ring check's LU distance)
+#   tech        the Magic tech file whose coupling figures the MOM estimates read
 #   tool:NAME   the version of a tool that ran (ngspice, magic, netgen, klayout)
 
 namespace eval usrail::inputs {
@@ -26,6 +27,7 @@ namespace eval usrail::inputs {
         lvs           {params layout_src gds netlist}
         guardring     {params layout_src gds rules}
         wire          {params layout_src gds netlist}
+        momcap        {params layout_src gds tech}
         faults        {params layout_src netlist faults catchers}
     }
 }
@@ -80,15 +82,27 @@ proc usrail::inputs::faults {info} {
 }
 
 proc usrail::inputs::catchers {spec info} {
+    set cell [dict get $info name]
     set plans {}
     dict for {fault f} [dict get $info faults] {
         set c [dict get $f catcher]
-        if {![dict exists $spec rows $c]} { continue }
-        set plan [usrail::spec::row_plan $spec $c]
-        lappend plans $c [bench [dict get $info name] [dict get $plan bench] [dict get $plan conditions]] \
+        if {![dict exists $spec rows $cell $c]} { continue }
+        set row [dict get $spec rows $cell $c]
+        if {![usrail::spec::is_sim_row $row]} {
+            # a row of the drawn MOM: its limit and calculation decide
+            lappend plans $c [dict remove $row text reason]
+            continue
+        }
+        set plan [usrail::spec::row_plan $spec $cell $c]
+        lappend plans $c [bench $cell [dict get $plan bench] [dict get $plan conditions]] \
             [lmap n [dict get $plan corners] {list $n [usrail::spec::corner $spec $n]}]
     }
     return [fingerprint $plans]
+}
+
+# The Magic tech file whose coupling figures the MOM estimates read.
+proc usrail::inputs::tech {} {
+    return [file_print [usrail::kit::get magic_tech]]
 }
 
 proc usrail::inputs::rules {} {
@@ -153,8 +167,9 @@ proc usrail::inputs::work_out {name ctx} {
         faults     { return [faults $info] }
         catchers   { return [catchers $spec $info] }
         rules      { return [rules] }
+        tech       { return [tech] }
     }
-    set row [dict get $spec rows [dict get $ctx row]]
+    set row [dict get $spec rows $cell [dict get $ctx row]]
     switch $name {
         netlist {
             if {[dict get $row bench] eq "wire"} {
@@ -180,7 +195,7 @@ proc usrail::inputs::changed {spec info fig} {
         return "no record of its inputs"
     }
     set row [dict get $fig row]
-    if {![dict exists $spec rows $row]} { return "row $row is not in the spec" }
+    if {![dict exists $spec rows [dict get $info name] $row]} { return "row $row is not in the spec" }
     set ctx [dict create spec $spec info $info row $row view [dict get $fig view] \
         corner [dict get $fig corner] mc [dict get $fig mc]]
     set moved {}

@@ -26,6 +26,7 @@ proc usrail::kit::paths {} {
         spice_lib [file join $tech combined sky130.lib.spice] \
         spinit    [file join $tech combined spinit] \
         magicrc   [file join $tech magic $::env(PDK).magicrc] \
+        magic_tech [file join $tech magic $::env(PDK).tech] \
         netgen    [file join $tech netgen $::env(PDK)_setup.tcl]]
     dict for {name path} $files {
         if {![file readable $path]} { nokit "kit file missing: $path ($name)" }

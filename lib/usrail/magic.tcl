@@ -52,7 +52,7 @@ proc usrail::magic::build {info dir fault} {
 # The layout build as a job (a sweep builds several at once).
 proc usrail::magic::build_job {info dir fault} {
     set cell [dict get $info name]
-    set script [file join [usrail::cell::dir $cell] layout $cell.tcl]
+    set script [file join [usrail::cell::dir $cell] layout [dict get $info folder].tcl]
     if {![file exists $script]} { usrail::fail "cell $cell has no layout script $script" }
     usrail::fresh_dir $dir
     set params [dict merge [dict get $info params] [dict create fault $fault]]
@@ -66,6 +66,7 @@ select top cell
 units microns
 puts "USRAIL_BBOX [box values]"
 if {[info exists ::layout_fault_mark]} { puts "USRAIL_FAULT_MARK $::layout_fault_mark" }
+if {[info exists ::layout_detector_box]} { puts "USRAIL_DETECTOR_BOX $::layout_detector_box" }
 cellname delete (UNNAMED)
 writeall force
 gds write @C@.gds
@@ -77,6 +78,13 @@ proc usrail::magic::fault_mark {cell dir} {
     set mark {}
     regexp -line {^USRAIL_FAULT_MARK (.*)$} [finish "layout $cell" $dir] -> mark
     return [string trim $mark]
+}
+
+# The detector's own box {x0 y0 x1 y1} (um), where the layout script named one, or {}.
+proc usrail::magic::detector_box {cell dir} {
+    set box {}
+    regexp -line {^USRAIL_DETECTOR_BOX (.*)$} [finish "layout $cell" $dir] -> box
+    return [string trim $box]
 }
 
 proc usrail::magic::build_result {cell dir} {

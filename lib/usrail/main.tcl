@@ -6,7 +6,7 @@ namespace eval usrail {
     variable libdir [file join $root lib usrail]
 }
 
-foreach part {util kit spec corner cell jobs ngspice magic netgen guardring wire inputs report faults profile flow} {
+foreach part {util kit spec calc corner cell jobs ngspice magic netgen guardring wire momcap inputs report faults profile flow datasheet} {
     source [file join $usrail::libdir $part.tcl]
 }
 
@@ -23,11 +23,16 @@ namespace eval usrail {
                        (drc, lvs, guardring --fault NAME: on that fault's layout)
   pex CELL [--corners LIST]   RC extraction in each extraction style the corners use
   wire CELL            wiring resistance figures from the nominal RC extraction
+  momcap CELL          the drawn MOM: the paper's estimates, its extraction alone, and
+                       the capacitance between VX and VSS of the nominal extraction
   faults CELL          build each planted fault and prove its check catches it
   sweep CELL PARAM V1,V2,... [--corners LIST] [--layout yes|no]
                        one cell parameter over values: worst figure per row, and area
   check [CELL]         specification table, then the UNMET list
   signoff CELL [--corners LIST] [--mc-runs N]   all of the above in order, ending with check
+  datasheet FOLDER [--out FILE]   the page comparing a folder's detector variants, from
+                       their figures (default cells/FOLDER/doc/datasheet.md)
+  cells: each variant of a folder (rclamp_mim, rclamp_mos, rclamp_mom) is a cell
   options: --jobs N (parallel runs, default: core count)
   runs go to build/CELL/..., or to $USRAIL_BUILD/CELL/... when that is set}
 }

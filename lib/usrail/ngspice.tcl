@@ -28,11 +28,11 @@ proc usrail::ngspice::check_feeds {cell bench feeds} {
     }
 }
 
-# The template with its conditions filled in; a condition it needs but nobody gives is
-# an error naming it.
+# The template with its conditions filled in, and @cell@ with the cell's name (its
+# subcircuit); a condition it needs but nobody gives is an error naming it.
 proc usrail::ngspice::render {cell bench conditions} {
     set file [bench_file $cell $bench]
-    set map {}
+    set map [list @cell@ $cell]
     dict for {name value} $conditions { lappend map @$name@ $value }
     set text [string map $map [usrail::read_text $file]]
     if {[regexp {@[A-Za-z0-9_]+@} $text left]} {
@@ -156,9 +156,13 @@ proc usrail::ngspice::parse {output wanted} {
         set how [expr {$optran ? "by ngspice's transient operating point" : "by a later method"}]
         set note [string trim "$note; operating point found $how after $recovered stepping warning(s)" "; "]
     }
-    # ngspice exits 1 after an aborted analysis; in a search that abort is a value's failure
+    # ngspice exits 1 after an aborted analysis, and may after one a `stop` condition
+    # interrupted: the same deck of the MOS detector's pulse search at ff85, its 2.5 A
+    # transient stopped by the 3.6 V guard or the step bound, exited 1 in one run and 0
+    # in the next. In a search each is that value's failure, so either code stands there
+    set stopped_search [expr {$search && ($guard || $aborted_search)}]
     return [dict create figures $figures problems $problems note $note notes $notes \
-        exit_ok [expr {$aborted_search ? {0 1} : {0}}]]
+        exit_ok [expr {$stopped_search ? {0 1} : {0}}]]
 }
 
 # The note of one figure of a parsed run: its own, else the run's.

@@ -79,6 +79,8 @@ proc usrail::report::in_unit {row value} {
 
 proc usrail::report::show {value unit} {
     if {$value eq ""} { return "-" }
+    # a negative zero (ngspice prints -0 for a current of nothing) reads 0
+    if {$value == 0} { return 0 }
     return [format %.4g [expr {$value / [usrail::spec::unit_scale $unit]}]]
 }
 
@@ -138,31 +140,25 @@ proc usrail::report::judge_fresh {row figs expected} {
     return [dict create status $status worst $w missing $missing why $why]
 }
 
-# pex_meets is judged from the extracted-view lines of the other rows: 1 when every one
-# passes, 0 when any misses or lacks a figure, no figure while none was measured.
-proc usrail::report::pex_figure {judged} {
-    # binding lines only (stretch statuses are lower case: they gate nothing)
-    set lines [dict filter $judged script {key j} {
-        expr {[string match extracted* [lindex $key 1]] && [dict get $j status] in {PASS FAIL UNMET}}
-    }]
-    set measured [dict filter $lines script {key j} {expr {[dict get $j status] ne "UNMET"}}]
-    if {![dict size $measured]} { return {} }
-    set passed [dict filter $lines script {key j} {expr {[dict get $j status] eq "PASS"}}]
-    set ok [expr {[dict size $passed] == [dict size $lines]}]
-    return [list [usrail::figure pex_meets $ok view extracted]]
-}
-
 # A judged line keeps the figures it was judged on, for the table and the summaries.
 proc usrail::report::judged_line {row figs expected {stale {}}} {
     return [dict merge [judge $row $figs $expected $stale] [dict create figs $figs stale $stale]]
 }
 
 # stale: figures whose inputs moved (see freshness); they stand apart, line by line.
-proc usrail::report::judge_cell {spec cell figures {stale {}}} {
+# Calculated rows come last: their figures are derived from the other rows' lines
+# (lib/usrail/calc.tcl), and inherit their staleness.
+# selection: the corners judged ({} all): rows expect figures there only, and figures at
+# other corners are left out.
+proc usrail::report::judge_cell {spec cell figures {stale {}} {selection {}}} {
     set judged {}
     set rows [usrail::spec::rows_of_cell $spec $cell]
+    if {[llength $selection]} {
+        set figures [at_corners $figures $selection]
+        set stale [at_corners $stale $selection]
+    }
     dict for {id row} $rows {
-        if {$id eq "pex_meets"} { continue }
+        if {[dict get $row bench] eq "calc"} { continue }
         set mine [where $figures row $id]
         set old [where $stale row $id]
         if {![usrail::spec::is_sim_row $row]} {
@@ -172,29 +168,39 @@ proc usrail::report::judge_cell {spec cell figures {stale {}}} {
         foreach view [dict get $row views] {
             set here [where $mine view $view]
             set was [where $old view $view]
-            dict set judged [list $id $view] [judged_line $row [where $here mc ""] [dict get $row corners] [where $was mc ""]]
+            dict set judged [list $id $view] [judged_line $row [where $here mc ""] \
+                [usrail::flow::pick [dict get $row corners] $selection] [where $was mc ""]]
             if {[dict exists $row mismatch]} {
-                dict set judged [list $id "$view mm"] [judged_line $row [mc_runs $here] [dict get $row mismatch] [mc_runs $was]]
+                dict set judged [list $id "$view mm"] [judged_line $row [mc_runs $here] \
+                    [usrail::flow::pick [dict get $row mismatch] $selection] [mc_runs $was]]
             }
         }
     }
-    if {[dict exists $rows pex_meets]} {
-        set j [judged_line [dict get $rows pex_meets] [pex_figure $judged] {}]
-        set old [dict keys [dict filter $judged script {key v} {
-            expr {[string match extracted* [lindex $key 1]] && [llength [dict get $v stale]]}
-        }]]
-        if {[llength $old]} {
-            dict set j status UNMET
-            dict set j why "stale extracted figures of [join [lsort -unique [lmap k $old {lindex $k 0}]] {, }]"
-        } elseif {[dict get $j status] eq "FAIL"} {
-            set misses [dict keys [dict filter $judged script {key v} {
-                expr {[string match extracted* [lindex $key 1]] && [dict get $v status] in {FAIL UNMET}}
-            }]]
-            dict set j why "extracted view misses [join [lsort -unique [lmap k $misses {lindex $k 0}]] {, }]"
+    set ctx [dict create lines $judged params [cell_params $cell]]
+    dict for {id row} $rows {
+        if {[dict get $row bench] ne "calc"} { continue }
+        set d [usrail::calc::derive [dict get $row calc] $ctx]
+        set j [judged_line $row [lmap f [dict get $d figures] {dict set f row $id}] [dict get $d expected]]
+        if {[dict get $d stale] ne ""} {
+            dict set j status [expr {[dict get $row kind] eq "stretch" ? "stale" : "UNMET"}]
+            dict set j why "stale [dict get $d stale]"
+        } elseif {[string toupper [dict get $j status]] eq "FAIL" && [dict get $d why] ne ""} {
+            dict set j why [dict get $d why]
         }
-        dict set judged {pex_meets -} $j
+        dict set judged [list $id -] $j
     }
     return $judged
+}
+
+# The figures at the selected corners, and those of no corner (a layout step's).
+proc usrail::report::at_corners {figures selection} {
+    return [lmap f $figures {expr {[dict get $f corner] in [concat - $selection] ? $f : [continue]}}]
+}
+
+# A cell's parameters for the calculations ({} for a cell the tests name without one).
+proc usrail::report::cell_params {cell} {
+    if {[catch {usrail::cell::load $cell} info]} { return {} }
+    return [dict get $info params]
 }
 
 proc usrail::report::row_line {row id view j corners} {
@@ -229,11 +235,11 @@ proc usrail::report::marker {fig} {
 }
 
 # Mean, sigma and worst run of every Monte Carlo line, per corner.
-proc usrail::report::mismatch_summary {spec judged} {
+proc usrail::report::mismatch_summary {spec cell judged} {
     dict for {key j} $judged {
         lassign $key id view
         if {![string match "* mm" $view]} { continue }
-        set row [dict get $spec rows $id]
+        set row [usrail::spec::row $spec $cell $id]
         set unit [dict get $row unit]
         foreach c [dict get $row mismatch] {
             set at [where [dict get $j figs] corner $c]
@@ -271,16 +277,16 @@ proc usrail::report::print_table {lines} {
     usrail::say [string trimright [format_table $lines] \n]
 }
 
-proc usrail::report::cell_table {spec cell judged figures} {
-    set corners [dict keys [dict get $spec corners]]
+proc usrail::report::cell_table {spec cell judged figures {selection {}}} {
+    set corners [usrail::flow::pick [dict keys [dict get $spec corners]] $selection]
     set lines [list [list row view limit brief {*}$corners worst margin status]]
     dict for {key j} $judged {
         lassign $key id view
-        lappend lines [row_line [dict get $spec rows $id] $id $view $j $corners]
+        lappend lines [row_line [usrail::spec::row $spec $cell $id] $id $view $j $corners]
     }
     usrail::say "== $cell"
     print_table $lines
-    mismatch_summary $spec $judged
+    mismatch_summary $spec $cell $judged
     if {[llength [lmap f $figures {expr {[marker $f] ne "" ? 1 : [continue]}}]]} {
         usrail::say "* lower bound: the run was stopped by its runaway guard"
     }
@@ -302,16 +308,25 @@ proc usrail::report::freshness {spec cell figures} {
 }
 
 # Prints the tables and the UNMET list; returns the exit code of `usrail check`.
-proc usrail::report::check {spec cells} {
+# selection: the corners judged ({} all); a check of some corners says so, and a released
+# spec is only ever checked at all of them.
+proc usrail::report::check {spec cells {selection {}}} {
+    set partial [expr {[llength $selection] && [llength $selection] < [dict size [dict get $spec corners]]}]
+    if {$partial && [dict get $spec released]} {
+        usrail::fail "check: the spec is released: it is checked at every corner, not at [join $selection {, }]"
+    }
+    if {$partial} {
+        usrail::say "judged at [llength $selection] of [dict size [dict get $spec corners]] corners ([join $selection {, }]): the figures at the others are not judged"
+    }
     set unmet {}
     foreach cell $cells {
         lassign [freshness $spec $cell [collect $cell]] figures stale
-        set judged [judge_cell $spec $cell $figures $stale]
-        cell_table $spec $cell $judged $figures
+        set judged [judge_cell $spec $cell $figures $stale $selection]
+        cell_table $spec $cell $judged [expr {$partial ? [at_corners $figures $selection] : $figures}] $selection
         usrail::say ""
         dict for {key j} $judged {
             lassign $key id view
-            set row [dict get $spec rows $id]
+            set row [usrail::spec::row $spec $cell $id]
             if {[dict get $row kind] ne "binding" || [dict get $j status] eq "PASS"} { continue }
             set label [expr {$view eq "-" ? $id : "$id ($view)"}]
             lappend unmet [list $label $cell [dict get $j status] [dict get $j why]]
@@ -323,6 +338,6 @@ proc usrail::report::check {spec cells} {
         usrail::say "  $label  \[$cell\]  $status: $why"
     }
     set released [dict get $spec released]
-    usrail::say "release: [expr {$released ? {released: any binding miss fails} : {not released: misses are listed, not failed}}]"
+    usrail::say "release: [expr {$released ? {released: any binding miss fails} : {not released: misses are listed, not failed}}][expr {$partial ? {; a check of some corners only} : {}}]"
     return [expr {$released && [llength $unmet] ? 1 : 0}]
 }

@@ -1,17 +1,24 @@
 # The specification table (spec/usrail.spec): corners, corner sets, bench conditions,
-# Monte Carlo settings, rows, the milestone and the release mark.
-# Parsed in a safe interpreter so a spec file can only declare, never run code.
+# Monte Carlo settings, the milestones and the release mark, and the rows: each cell
+# folder's datasheet (`datasheet FOLDER FILE`), whose rows bind every cell of the folder
+# (its variants), so rows are keyed by cell: a row of cells/rclamp's datasheet is a row of
+# rclamp_mim, of rclamp_mos and of rclamp_mom, each judged on its own figures.
+# Parsed in safe interpreters so a spec or datasheet can only declare, never run code.
 
 namespace eval usrail::spec {
     variable ops     {<= >= ==}
     variable kinds   {binding stretch}
-    variable steps   {layout drc lvs guardring pex faults wire none}
+    # what measures a row besides a bench: a sign-off step, a calculation over other
+    # rows' figures (lib/usrail/calc.tcl), or none yet
+    variable steps   {layout drc lvs guardring pex faults wire momcap calc none}
     variable views   {schematic extracted}
     variable units   {V 1 mV 1e-3 A 1 mA 1e-3 uA 1e-6 nA 1e-9 pA 1e-12
                       s 1 us 1e-6 ns 1e-9 mm2 1 um2 1e-6 % 1 count 1 bool 1 Ohm 1 mOhm 1e-3
-                      pF 1e-12 fF 1e-15}
-    variable required {text cell brief limit unit kind bench}
-    variable optional {reason measure corners views conditions mismatch}
+                      pF 1e-12 fF 1e-15 fA 1e-15}
+    # a row's cells: the datasheet's (all cells of its folder), narrowed by `cells`; a row
+    # written in the spec itself names them with `cell` or `cells`
+    variable required {text brief limit unit kind bench}
+    variable optional {cell cells reason measure corners views conditions mismatch calc}
     # corner keys: the kit's FET section, its R/C set (the kit's ll hh hl lh naming:
     # first letter resistors, second capacitors; tt = nominal), temperature, and the
     # Magic extraction style the extracted view of that corner is simulated on
@@ -29,21 +36,45 @@ proc usrail::spec::bad {file message} {
     return -code error -errorcode {USRAIL SPEC} "usrail: spec $file: $message"
 }
 
-# Returns {released B milestone N montecarlo {runs R seed S} conditions {..}
-#          corners {NAME {fet F rc R temp T rcx X}} cornersets {NAME {..}} rows {ID ROW}}.
+# Returns {released B milestones {N ..} frozen {ROW LIMIT ..} montecarlo {runs R seed S}
+#          conditions {..} corners {NAME {fet F rc R temp T rcx X}} cornersets {NAME {..}}
+#          rows {CELL {ID ROW ..} ..}}; every row carries `cell`, the cell it binds.
 proc usrail::spec::load {{file ""}} {
     if {$file eq ""} { set file [default_file] }
     if {![file readable $file]} { bad $file "cannot read the file" }
-    variable parsed [dict create released 0 milestone 0 frozen {} \
+    variable parsed [dict create released 0 milestones {} frozen {} \
         montecarlo {runs 0 seed 0} conditions {} corners {} cornersets {} rows {}]
     variable seen {}
+    variable declared {}
+    declare_file $file $file {corner cornerset row released milestone montecarlo conditions datasheet} {}
+    set state $parsed
+    dict for {name members} [dict get $state cornersets] {
+        foreach c $members {
+            if {![dict exists $state corners $c]} { bad $file "cornerset $name: unknown corner '$c'" }
+        }
+    }
+    foreach d $declared {
+        lassign $d where cell id row
+        dict set state rows $cell $id [check_row $where $id [dict set row cell $cell] $state]
+    }
+    dict for {cell rows} [dict get $state rows] {
+        dict for {id row} $rows {
+            if {[dict get $row bench] eq "calc"} { check_calc $file $cell $id $row $rows }
+        }
+    }
+    check_milestone $file $state
+    return $state
+}
+
+# Evaluates one spec or datasheet file in a safe interpreter that knows only `commands`;
+# cells: the cells a datasheet's rows bind ({} in the spec itself).
+proc usrail::spec::declare_file {spec file commands cells} {
     set interp [interp create -safe]
-    foreach cmd {corner cornerset row released milestone montecarlo conditions} {
-        interp alias $interp $cmd {} usrail::spec::declare_$cmd $file
+    foreach cmd $commands {
+        interp alias $interp $cmd {} usrail::spec::declare_$cmd $file $cells
     }
     try {
         $interp eval [usrail::read_text $file]
-        set state $parsed
     } trap {USRAIL} {msg opts} {
         return -options $opts $msg
     } on error {msg} {
@@ -51,16 +82,18 @@ proc usrail::spec::load {{file ""}} {
     } finally {
         interp delete $interp
     }
-    dict for {name members} [dict get $state cornersets] {
-        foreach c $members {
-            if {![dict exists $state corners $c]} { bad $file "cornerset $name: unknown corner '$c'" }
-        }
+}
+
+# `datasheet FOLDER FILE`: the rows of FILE (beside the spec) bind every cell of the cell
+# folder FOLDER; a datasheet declares rows and nothing else.
+proc usrail::spec::declare_datasheet {file - folder path} {
+    set cells [usrail::cell::of_folder $folder]
+    if {![llength $cells]} {
+        bad $file "datasheet $folder: no cell folder cells/$folder (known cells: [join [usrail::cell::known] {, }])"
     }
-    foreach {id row} [dict get $state rows] {
-        dict set state rows $id [check_row $file $id $row $state]
-    }
-    check_milestone $file $state
-    return $state
+    set sheet [file join [file dirname $file] $path]
+    if {![file readable $sheet]} { bad $file "datasheet $folder: cannot read $sheet" }
+    declare_file $file $sheet row $cells
 }
 
 # A statement that sets one thing for the whole table may appear once: a second one
@@ -71,7 +104,7 @@ proc usrail::spec::once {file what} {
     lappend seen $what
 }
 
-proc usrail::spec::declare_released {file value} {
+proc usrail::spec::declare_released {file - value} {
     variable parsed
     once $file released
     if {![string is boolean -strict $value]} { bad $file "released must be yes or no, not '$value'" }
@@ -79,27 +112,33 @@ proc usrail::spec::declare_released {file value} {
 }
 
 # `milestone N RECORD`: the limits fixed at milestone N, in the file RECORD beside the
-# spec (lines `ROW {OP VALUE}`); from then on no limit in force may differ from it.
-proc usrail::spec::declare_milestone {file number record} {
+# spec (lines `ROW {OP VALUE}`); from then on no limit in force may differ from it. A
+# later milestone records the rows added since (new blocks, new gates), never a limit
+# moved: a row recorded twice must keep its limit.
+proc usrail::spec::declare_milestone {file - number record} {
     variable parsed
-    once $file milestone
+    once $file "milestone $number"
     if {![string is integer -strict $number] || $number < 1} {
         bad $file "milestone must be a positive integer, not '$number'"
     }
     set path [file join [file dirname $file] $record]
     if {![file readable $path]} { bad $file "milestone $number: no record file $path" }
-    set frozen {}
+    set frozen [dict get $parsed frozen]
     foreach line [split [usrail::read_text $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
         if {[catch {llength $line} n] || $n != 2} { bad $file "milestone record $path: bad line '$line'" }
-        dict set frozen [lindex $line 0] [lindex $line 1]
+        lassign $line id limit
+        if {[dict exists $frozen $id] && [dict get $frozen $id] ne $limit} {
+            bad $file "milestone $number: row $id recorded again at $limit, fixed before at [dict get $frozen $id]"
+        }
+        dict set frozen $id $limit
     }
-    dict set parsed milestone $number
+    dict lappend parsed milestones $number
     dict set parsed frozen $frozen
 }
 
-proc usrail::spec::declare_montecarlo {file args} {
+proc usrail::spec::declare_montecarlo {file - args} {
     variable parsed
     once $file montecarlo
     if {[llength $args] != 4 || [lindex $args 0] ne "runs" || [lindex $args 2] ne "seed"} {
@@ -113,7 +152,7 @@ proc usrail::spec::declare_montecarlo {file args} {
 }
 
 # Bench conditions every template may use (supply, pulse, ramp); a row overrides some.
-proc usrail::spec::declare_conditions {file body} {
+proc usrail::spec::declare_conditions {file - body} {
     variable parsed
     once $file conditions
     if {[catch {dict size $body}] || [llength [lsort -unique [dict keys $body]]] != [llength $body] / 2} {
@@ -122,7 +161,7 @@ proc usrail::spec::declare_conditions {file body} {
     dict set parsed conditions $body
 }
 
-proc usrail::spec::declare_corner {file name args} {
+proc usrail::spec::declare_corner {file - name args} {
     variable parsed
     variable corner_keys
     variable fet_sections; variable rc_sets; variable rcx_styles
@@ -141,18 +180,48 @@ proc usrail::spec::declare_corner {file name args} {
     dict set parsed corners $name $args
 }
 
-proc usrail::spec::declare_cornerset {file name members} {
+proc usrail::spec::declare_cornerset {file - name members} {
     variable parsed
     if {[dict exists $parsed cornersets $name]} { bad $file "cornerset $name: declared twice" }
     if {![llength $members]} { bad $file "cornerset $name: empty" }
     dict set parsed cornersets $name $members
 }
 
-proc usrail::spec::declare_row {file id body} {
-    variable parsed
+# `row ID {key value ...}`, once per cell: for each cell it binds (the datasheet's, or
+# those `cells` narrows it to; in the spec itself `cell` or `cells` names them).
+proc usrail::spec::declare_row {file sheet_cells id body} {
+    variable declared
     if {[catch {dict size $body}]} { bad $file "row $id: body is not a list of key value pairs" }
-    if {[dict exists $parsed rows $id]} { bad $file "row $id: declared twice" }
-    dict set parsed rows $id $body
+    set cells [row_cells $file $id $body $sheet_cells]
+    foreach cell $cells {
+        if {[llength [lsearch -all -inline -index 1 [lsearch -all -inline -index 2 $declared $id] $cell]]} {
+            bad $file "row $id: declared twice[expr {[llength $cells] > 1 || [llength $sheet_cells] ? " for cell $cell" : ""}]"
+        }
+        lappend declared [list $file $cell $id [dict remove $body cell cells]]
+    }
+}
+
+proc usrail::spec::row_cells {file id body sheet_cells} {
+    if {[dict exists $body cell] && [dict exists $body cells]} { bad $file "row $id: give 'cell' or 'cells', not both" }
+    set named [expr {[dict exists $body cells] ? [dict get $body cells]
+        : [dict exists $body cell] ? [list [dict get $body cell]] : {}}]
+    if {![llength $sheet_cells]} {
+        if {![llength $named]} { bad $file "row $id: missing 'cell'" }
+        # a typo in the cell would drop the row from that cell's check and sign-off
+        foreach cell $named {
+            if {$cell ni [usrail::cell::known]} {
+                bad $file "row $id: cell '$cell' has no folder cells/$cell (known: [join [usrail::cell::known] {, }])"
+            }
+        }
+        return $named
+    }
+    if {![llength $named]} { return $sheet_cells }
+    foreach cell $named {
+        if {$cell ni $sheet_cells} {
+            bad $file "row $id: cell '$cell' is not a cell of this datasheet ([join $sheet_cells {, }])"
+        }
+    }
+    return $named
 }
 
 # Checks one row and returns it with its corner sets expanded to corner lists.
@@ -165,15 +234,13 @@ proc usrail::spec::check_row {file id row state} {
         if {$key ni [concat $required $optional]} { bad $file "row $id: unknown key '$key'" }
     }
     if {[dict get $row kind] ni $kinds} { bad $file "row $id: kind must be one of $kinds" }
-    # a typo in the cell would drop the row from that cell's check and sign-off
-    set cell [dict get $row cell]
-    if {$cell ni [usrail::cell::known]} {
-        bad $file "row $id: cell '$cell' has no folder cells/$cell (known: [join [usrail::cell::known] {, }])"
-    }
     if {![dict exists $units [dict get $row unit]]} {
         bad $file "row $id: unknown unit '[dict get $row unit]' (known: [dict keys $units])"
     }
     check_limits $file $id $row
+    if {([dict get $row bench] eq "calc") != [dict exists $row calc]} {
+        bad $file "row $id: 'calc {NAME ARG ...}' goes with 'bench calc', and only there"
+    }
     if {![is_sim_row $row]} { return $row }
     foreach key {measure corners views} {
         if {![dict exists $row $key]} { bad $file "row $id: bench [dict get $row bench] needs '$key'" }
@@ -265,21 +332,31 @@ proc usrail::spec::check_limits {file id row} {
     }
 }
 
-# After a milestone every binding row's limit is the one recorded then; a stretch row
-# that was recorded keeps its limit too.
+# A calculation's arguments name rows of the same cell; the calculation checks them.
+proc usrail::spec::check_calc {file cell id row rows} {
+    if {[catch {usrail::calc::check [dict get $row calc] $rows} msg]} {
+        bad $file "row $id of $cell: calc [dict get $row calc]: $msg"
+    }
+}
+
+# After a milestone every binding row's limit is one recorded at a milestone; a stretch
+# row that was recorded keeps its limit too.
 proc usrail::spec::check_milestone {file state} {
-    set m [dict get $state milestone]
-    if {!$m} { return }
+    set ms [dict get $state milestones]
+    if {![llength $ms]} { return }
     set frozen [dict get $state frozen]
-    dict for {id row} [dict get $state rows] {
-        if {![dict exists $frozen $id]} {
-            if {[dict get $row kind] eq "binding"} {
-                bad $file "row $id: binding row not in the milestone $m record"
+    set at [expr {[llength $ms] > 1 ? "milestones [join $ms {, }]" : "milestone $ms"}]
+    dict for {cell rows} [dict get $state rows] {
+        dict for {id row} $rows {
+            if {![dict exists $frozen $id]} {
+                if {[dict get $row kind] eq "binding"} {
+                    bad $file "row $id: binding row not in the $at record"
+                }
+                continue
             }
-            continue
-        }
-        if {[dict get $frozen $id] ne [dict get $row limit]} {
-            bad $file "row $id: limit [dict get $row limit] differs from [dict get $frozen $id] fixed at milestone $m"
+            if {[dict get $frozen $id] ne [dict get $row limit]} {
+                bad $file "row $id: limit [dict get $row limit] differs from [dict get $frozen $id] fixed at $at"
+            }
         }
     }
 }
@@ -295,9 +372,18 @@ proc usrail::spec::unit_scale {unit} {
 }
 
 proc usrail::spec::rows_of_cell {spec cell} {
-    return [dict filter [dict get $spec rows] script {id row} {
-        expr {[dict get $row cell] eq $cell}
-    }]
+    return [expr {[dict exists $spec rows $cell] ? [dict get $spec rows $cell] : {}}]
+}
+
+# One row of a cell.
+proc usrail::spec::row {spec cell id} {
+    if {![dict exists $spec rows $cell $id]} { usrail::fail "cell $cell has no row '$id' in the spec" }
+    return [dict get $spec rows $cell $id]
+}
+
+# The cells that have rows, in the spec's order.
+proc usrail::spec::cells {spec} {
+    return [dict keys [dict get $spec rows]]
 }
 
 proc usrail::spec::corner {spec name} {
@@ -323,9 +409,8 @@ proc usrail::spec::row_conditions {spec row} {
 
 # The run plan of one simulated row alone (a planted fault is simulated for the row
 # that must catch it): {bench B conditions C corners C feeds {ROW MEASURE}}.
-proc usrail::spec::row_plan {spec id} {
-    if {![dict exists $spec rows $id]} { usrail::fail "no row '$id' in the spec" }
-    set row [dict get $spec rows $id]
+proc usrail::spec::row_plan {spec cell id} {
+    set row [row $spec $cell $id]
     if {![is_sim_row $row]} { usrail::fail "row $id is not simulated (bench [dict get $row bench])" }
     return [dict create bench [dict get $row bench] conditions [row_conditions $spec $row] \
         corners [in_spec_order $spec [dict get $row corners]] feeds [list $id [dict get $row measure]]]

@@ -9,7 +9,7 @@
 * 0) adds under 0.1 %.
 .include setup.spice
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 @cell@
 Vdd  vdd 0 dc @vdd@
 Vb   xdut.b 0 dc @vdd@ ac 1
 

@@ -13,7 +13,7 @@
 * full search gives.
 .include setup.spice
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 @cell@
 Vdd  vdd 0 pwl(0 0 @ramp@ @vdd@)
 Cadd xdut.b 0 1f
 

@@ -5,7 +5,7 @@
 * figure has none: every added pF hides the early peak). All nodes start at 0 V (uic).
 .include setup.spice
 
-Xdut  vdd 0 rclamp
+Xdut  vdd 0 @cell@
 Crail vdd 0 @crail@
 Besd  0 vdd i = (time < @esd_rise@) ? @esd_peak@*time/@esd_rise@ : @esd_peak@*exp(-(time-@esd_rise@)/@esd_decay@)
 

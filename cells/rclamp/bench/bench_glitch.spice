@@ -7,8 +7,8 @@
 * gate stays above @vg_on@ V (an integral: a gate that never turns on reads 0).
 .include setup.spice
 
-Xdut vdd 0 rclamp
-Vdd  vdd 0 pulse(@vdd@ {@vdd@+@glitch_v@} 10n {@glitch_w@/2} {@glitch_w@/2} 0 1)
+Xdut vdd 0 @cell@
+Vdd  vdd 0 pulse(@vdd@ {@vdd@+@glitch_v@} @glitch_at@ {@glitch_w@/2} {@glitch_w@/2} 0 1)
 
 .control
 set num_threads=1
@@ -20,11 +20,11 @@ stop after @max_steps@
 * run, where a gate held on for an RC on-time falls slowly (an error under 10 ns on about
 * 2 us). 5 ns steps gave the same figures (extracted, ssm40 and sf85: i_glitch equal to
 * 7 digits, t_glitch_on 0 both) at 1.8x the CPU; 20 ns too, not taken (the margin is in
-* the step). 3 us holds a gate held on for a whole RC on-time (about 1.8 us at ss)
-tran 10n 3u
+* the step). @glitch_win@ holds a gate held on for a whole RC on-time (about 1.8 us at ss)
+tran 10n @glitch_win@
 let i_clamp = -i(vdd)
 meas tran i_glitch max i_clamp
 let vg_high = v(xdut.vg) gt @vg_on@
-meas tran t_glitch_on integ vg_high from=0 to=3u
+meas tran t_glitch_on integ vg_high from=0 to=@glitch_win@
 .endc
 .end

@@ -7,7 +7,7 @@
 * leaves the devices' own current (checked to converge at every corner, both views).
 .option gmin=1e-15
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 @cell@
 Vdd  vdd 0 dc @vdd@
 
 .control

@@ -4,7 +4,7 @@
 * v(VG) > @vg_on@, so a clamp that never fires reads 0 instead of a failed measurement.
 .include setup.spice
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 @cell@
 Vdd  vdd 0 pwl(0 0 @step@ @vdd@)
 
 .control
@@ -13,8 +13,8 @@ set num_threads=1
 * a bound by count, not by time: a run that crawls on at ever smaller steps stops here
 * and is reported as unfinished (no figure)
 stop after @max_steps@
-tran 5n 3u
+tran 5n @ontime_win@
 let vg_high = v(xdut.vg) gt @vg_on@
-meas tran t_on integ vg_high from=0 to=3u
+meas tran t_on integ vg_high from=0 to=@ontime_win@
 .endc
 .end

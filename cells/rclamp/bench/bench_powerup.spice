@@ -4,7 +4,7 @@
 * @vdd@, the detector's charging current C * dV/dt included.
 .include setup.spice
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 @cell@
 Vdd  vdd 0 pwl(0 0 @ramp@ @vdd@)
 
 .control
@@ -13,7 +13,7 @@ set num_threads=1
 * a bound by count, not by time: a run that crawls on at ever smaller steps stops here
 * and is reported as unfinished (no figure)
 stop after @max_steps@
-tran 5n 3u
+tran 5n @powerup_win@
 let i_clamp = -i(vdd)
 meas tran i_peak max i_clamp
 .endc

@@ -13,7 +13,7 @@
 * and stops at the first pass, the same figure the full search gives.
 .include setup.spice
 
-Xdut  vdd 0 rclamp
+Xdut  vdd 0 @cell@
 Vamp  amp 0 dc @esd_peak@
 Besd  0 vdd i = v(amp) * ((time < @esd_rise@) ? time/@esd_rise@ : exp(-(time-@esd_rise@)/@esd_decay@))
 

@@ -13,7 +13,7 @@
 * ramps and stops at the first pass, the same figure the full search gives.
 .include setup.spice
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 @cell@
 Vdd  vdd 0 pwl(0 0 @ramp@ @vdd@)
 
 .control

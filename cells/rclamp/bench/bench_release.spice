@@ -14,7 +14,7 @@
 .include setup.spice
 
 Vcell vdd vcell dc 0
-Xdut vcell 0 rclamp
+Xdut vcell 0 @cell@
 Vsup vsup 0 dc @vdd@
 Rsup vsup vdd @rsup@
 Besd  0 vdd i = (time < @esd_rise@) ? @esd_peak@*time/@esd_rise@ : @esd_peak@*exp(-(time-@esd_rise@)/@esd_decay@)

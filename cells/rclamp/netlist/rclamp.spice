@@ -1,7 +1,11 @@
 * rclamp -- RC-triggered power-rail clamp, transistor view (also the LVS schematic).
 * Template: usrail replaces each parameter name written between at-signs with its value
-* from cells/rclamp/cell.tcl,
-* so the discharge width is set in one place for netlist and layout alike.
+* from cells/rclamp/cell.tcl (cell: the variant's own name, rclamp_mim, rclamp_mos or
+* rclamp_mom), so the discharge width is set in one place for netlist and layout alike.
+* Lines starting "*@" are usrail's directives (lib/usrail/cell.tcl): *@if keeps the
+* detector of the variant, *@block also gives it as a subcircuit of its own
+* (@cell@_detector VX VSS, for the detector benches), *@wiring marks the drawn MOM,
+* which Magic extracts as metal: simulated by its model, left out of the LVS schematic.
 *
 * Standby: VX sits at VDD, A low, B high, VG low. A fast VDD edge leaves VX behind,
 * VG rises and the discharge device shunts the rail until R*C recharges VX.
@@ -32,11 +36,28 @@
 * usrail adds each MOS its diffusion geometry (AD/AS/PD/PS from w and nf) when it renders
 * this template, so the schematic carries junction capacitance and leakage.
 
-.subckt rclamp VDD VSS
-* RC detector: R = 100 kOhm in res_xhigh_po_0p35 (2 kOhm/sq, heads included), C = 2 x 1.0 pF MIM
+.subckt @cell@ VDD VSS
+* RC detector: R = 100 kOhm in res_xhigh_po_0p35 (2 kOhm/sq, heads included), C = 2 pF
+* (detector_c) built one of three ways, each sized for the same RC
 XR   VDD VX VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.6
-XC1  VX  VSS    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XC2  VX  VSS    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+*@block detector VX VSS
+*@if detector mim
+* two cap_mim_m3_1, 1.0 pF each
+XC1  VX  VSS    sky130_fd_pr__cap_mim_m3_1 w=@mim_w@ l=@mim_w@
+XC2  VX  VSS    sky130_fd_pr__cap_mim_m3_1 w=@mim_w@ l=@mim_w@
+*@end
+*@if detector mos
+* an nfet_01v8 gate: in inversion at standby (VX = VDD), sized for 2 pF measured at 1.2 V
+XCM  VSS VX VSS VSS sky130_fd_pr__nfet_01v8 w=@mos_w@ l=@mos_l@ nf=@mos_nf@
+*@end
+*@if detector mom
+*@wiring
+* the drawn MOM finger cap (layout: @cell@_mom) at its design value; its drawn
+* capacitance is checked against this value by the mom_c_design_err row
+XCF  VX  VSS    @cell@_momcap
+*@end
+*@end
+*@end
 * inv1: VX -> A
 XP1  A   VX VDD VDD sky130_fd_pr__pfet_01v8 w=2    l=0.25
 XN1  A   VX VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15
@@ -54,4 +75,13 @@ XNB  VG  VG VSS VSS sky130_fd_pr__nfet_01v8 w=@bleed_w@ l=@bleed_l@
 XPF  VG  VX VDD VDD sky130_fd_pr__pfet_01v8 w=@fast_w@ l=@fast_l@ nf=@fast_nf@
 * discharge device, total width @discharge_w@ um in @discharge_nf@ fingers
 XMD  VDD VG VSS VSS sky130_fd_pr__nfet_01v8 w=@discharge_w@ l=@discharge_l@ nf=@discharge_nf@
-.ends rclamp
+.ends @cell@
+*@if detector mom
+*@wiring
+
+* the MOM finger cap to the simulator: its design value between the two finger sets
+.subckt @cell@_momcap VX VSS
+CF   VX  VSS    @detector_c@
+.ends @cell@_momcap
+*@end
+*@end

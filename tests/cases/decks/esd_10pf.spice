@@ -6,7 +6,7 @@
 * figure has none: every added pF hides the early peak). All nodes start at 0 V (uic).
 .include setup.spice
 
-Xdut  vdd 0 rclamp
+Xdut  vdd 0 rclamp_mim
 Crail vdd 0 10p
 Besd  0 vdd i = (time < 10n) ? 1*time/10n : 1*exp(-(time-10n)/150n)
 

@@ -5,7 +5,7 @@
 * v(VG) > 0.6, so a clamp that never fires reads 0 instead of a failed measurement.
 .include setup.spice
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 rclamp_mim
 Vdd  vdd 0 pwl(0 0 10n 1.2)
 
 .control

@@ -5,7 +5,7 @@
 * 1.2, the detector's charging current C * dV/dt included.
 .include setup.spice
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 rclamp_mim
 Vdd  vdd 0 pwl(0 0 10u 1.2)
 
 .control

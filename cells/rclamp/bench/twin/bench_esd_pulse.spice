@@ -13,7 +13,7 @@
 * The rail capacitance (@crail@) and the runaway guard (@stop_v@) are the spec's.
 .include setup.spice
 
-Xdut   vdd vss rclamp
+Xdut   vdd vss @cell@
 Vret   vss 0 dc 0
 Crail  vdd vss @crail@
 Irise  0 vdd pwl(0 0 @esd_rise@ @esd_peak@)

@@ -15,7 +15,7 @@
 * junction shunts on the extracted netlist (cells/rclamp/README.md)
 .option gmin=1e-15
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 @cell@
 Vdd  vdd 0 dc @vdd@
 
 .control

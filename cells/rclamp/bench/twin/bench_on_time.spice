@@ -10,7 +10,7 @@
 * is not.
 .include setup.spice
 
-Xdut vdd 0 rclamp
+Xdut vdd 0 @cell@
 Vdd  vdd 0 pulse(0 @vdd@ 0 @step@ @step@ 1 2)
 
 .control

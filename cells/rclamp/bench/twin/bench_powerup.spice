@@ -13,7 +13,7 @@
 * current the cell passes from VDD to VSS.
 .include setup.spice
 
-Xdut vdd vss rclamp
+Xdut vdd vss @cell@
 Vret vss 0 dc 0
 Bdd  vdd 0 v = @vdd@ * min(time / @ramp@, 1)
 

@@ -74,8 +74,10 @@ proc usrail::datasheet::figure {spec cell id view corner} {
         mark [usrail::report::marker $w] n [llength [lsort -unique [lmap f $figs {dict get $f corner}]]]]
 }
 
-proc usrail::datasheet::show {f {with_corner 0}} {
-    set text "[usrail::report::show [dict get $f value] [dict get $f unit]][dict get $f mark] [dict get $f unit]"
+# A figure as the page prints it: in its row's unit, or in unit when given.
+proc usrail::datasheet::show {f {with_corner 0} {unit ""}} {
+    if {$unit eq ""} { set unit [dict get $f unit] }
+    set text "[usrail::report::show [dict get $f value] $unit][dict get $f mark] $unit"
     if {$with_corner && [dict get $f corner] ne "-"} { append text " @[dict get $f corner]" }
     return $text
 }
@@ -131,10 +133,26 @@ proc usrail::datasheet::page {spec folder cols} {
             [show [figure $spec $cell leak_standby extracted worst] 1]] " / "
     }]
     lappend lines [line $spec $cols "on-time at ss, worst (>= 300 ns)" - { show [figure $spec $cell on_time_ss extracted worst] 1 }]
-    lappend lines [line $spec $cols "power-up peak, 1 us ramp, worst (<= 1 mA)" - { show [figure $spec $cell powerup_peak_i extracted worst] 1 }]
+    lappend lines [line $spec $cols "power-up peak, 1 us ramp, worst (<= 1 mA)" - { show [figure $spec $cell powerup_peak_i extracted worst] 1 uA }]
     lappend lines [line $spec $cols "peak rail voltage, 1 A pulse, worst (<= 3.6 V)" - { show [figure $spec $cell rail_peak_v extracted worst] 1 }]
-    lappend lines "" {*}[mom_section $spec $cols] "" {*}[cv_section $spec $cols] "" {*}[model_note]
+    lappend lines {*}[sizing_note $spec $cols] "" {*}[mom_section $spec $cols] "" {*}[cv_section $spec $cols] "" {*}[model_note]
     return [join $lines \n]\n
+}
+
+# Each detector's capacitance at 1.2 V against the design value all were meant to share.
+proc usrail::datasheet::sizing_note {spec cols} {
+    variable titles
+    set out {}
+    foreach c $cols {
+        lassign $c detector cell
+        set design [dict get [usrail::cell::load $cell] params detector_c]
+        set ratio [expr {[dict get [figure $spec $cell detector_c schematic tt27] value] / $design}]
+        if {abs($ratio - 1.0) <= 0.05} { continue }
+        lappend out [format "%s: the detector holds %.2f x the design value (detector_c, %g pF) at 1.2 V, %.2f x at 0 V, where an event starts (doc/hand_analysis.md, \"The detector three ways\")." \
+            [dict get $titles $detector] $ratio [expr {$design * 1e12}] \
+            [expr {[dict get [figure $spec $cell detector_c_low schematic tt27] value] / $design}]]
+    }
+    return [expr {[llength $out] ? [concat [list ""] $out] : {}}]
 }
 
 # The drawn MOM: the paper's two estimates against Magic's extraction, signed.
@@ -155,7 +173,7 @@ proc usrail::datasheet::mom_section {spec cols} {
     foreach {id label p} [list mom_c_eq1 "eq. (1), lateral + vertical" [dict get $paper mom_eq1_err] \
             mom_c_eq2 "eq. (2), plus the finger ends" [dict get $paper mom_eq2_err]] {
         set v [dict get $fig $id value]
-        lappend out [format "| %s | %s | %+.1f %% | %s |" $label [show [dict get $fig $id]] \
+        lappend out [format "| %s | %s | %+.2f %% | %s |" $label [show [dict get $fig $id]] \
             [expr {100.0 * ($v - $term) / $term}] $p]
     }
     lappend out "| Magic, between the MOM's two terminals (the cell alone) | [show [dict get $fig mom_c_term]] | - | - |"
@@ -195,9 +213,11 @@ proc usrail::datasheet::model_note {} {
     if {![file readable $card]} { usrail::corner::nokit "no nfet_01v8 model card $card" }
     set text [usrail::read_text $card]
     set bins [regexp -all -line {^\.model\s} $text]
-    set off [llength [regexp -all -inline -line {^\+\s*igcmod\s*=\s*0(\.0*)?\s*$} $text]]
-    set offb [llength [regexp -all -inline -line {^\+\s*igbmod\s*=\s*0(\.0*)?\s*$} $text]]
-    regexp -line {^\+\s*toxe\s*=\s*\{?([0-9.eE+-]+)} $text -> toxe
+    set off [regexp -all -line {^\+\s*igcmod\s*=\s*0(?:\.0*)?\s*$} $text]
+    set offb [regexp -all -line {^\+\s*igbmod\s*=\s*0(?:\.0*)?\s*$} $text]
+    if {![regexp -line {^\+\s*toxe\s*=\s*\{?([0-9.]+(?:[eE][-+]?[0-9]+)?)} $text -> toxe]} {
+        usrail::corner::nokit "no toxe in $card"
+    }
     return [list "## What the simulation cannot see" "" \
         [format "The kit's nfet_01v8 cards (tt, %d bins) set igcmod = 0 in %d and igbmod = 0 in %d: no gate" $bins $off $offb] \
         [format "tunnelling is simulated, so a MOS detector's gate current reads 0; its oxide is %.3g nm (toxe)," [expr {$toxe * 1e9}]] \

@@ -5,6 +5,8 @@ Usage:
   $PYTHON_EXE lib/usrail/ktwin.py lvs GDS CELL SCHEMATIC DIR --deck LVS_DECK [--threads N]
                                       [--substrate VSS]
   $PYTHON_EXE lib/usrail/ktwin.py ring GDS CELL --lu-dist UM [--net VSS] [--vdd VDD]
+  $PYTHON_EXE lib/usrail/ktwin.py area GDS CELL [--detector mim|mos|mom] [--mim-w UM]
+                                      [--mos-l UM --mos-wf UM]
 
 Magic's drc(full), netgen and guardring.py are the sign-off; this file measures the same
 figures another way on the same GDS, so a wrong sign-off figure shows up as a
@@ -39,8 +41,17 @@ disagreement:
          source/drain within --lu-dist of a tied contact. The largest distance is found
          by branch and bound over the diffusion rectangles (the distance to the nearest
          cut moves by at most a cell's half-diagonal about its centre), to 5 nm.
+  area The twins of the layout's areas (tests/xcheck.test), from the GDS alone:
+       - the cell: the bounding box of every drawn shape, through the hierarchy, merged
+         (text labels left out); Magic's figure is its own box of the top cell;
+       - the detector (--detector), found by what it is, not by the layout script's
+         record (::layout_detector_box): mom, the instance of the cell CELL_mom; mos, the
+         instance of the one cell whose gate (diff AND poly) measures --mos-l by --mos-wf,
+         the MOS cap with its guard ring; mim, the instances of the cells whose capm is
+         --mim-w square, and the metal3 merged with their bottom plates (the plate
+         straps down into the VSS rail). The box of what was found.
 
-Output lines, parsed by tests/xcheck_layout.test:
+Output lines, parsed by tests/xcheck_layout.test (area: tests/xcheck.test):
   KTWIN_DRC_GROUPS feol=N beol=N offgrid=N      rules each group registered (0: it did not run)
   KTWIN_DRC_RULE RULE COUNT X0 Y0 X1 Y1          one per rule with errors
   KTWIN_DRC_BOX RULE X0 Y0 X1 Y1                 each marker's box (um)
@@ -49,6 +60,8 @@ Output lines, parsed by tests/xcheck_layout.test:
   KTWIN_LVS_PAIR STATUS CLASS layout=NAME schematic=NAME params=K:LAYOUT/SCHEMATIC,...
   KTWIN_LVS_VERDICT match|mismatch deck_exit=N
   KTWIN_RING PASS|FAIL fingers=N rings=N tied=N outside=N beyond=N worst_um=D [reason="..."]
+  KTWIN_AREA_MM2 A                               the cell's box
+  KTWIN_DETECTOR KIND parts=N box=X0,Y0,X1,Y1 mm2=A   the detector's box (um) and area
   KTWIN_ERROR TEXT                               (exit 2) the tool did not run through
 """
 
@@ -603,6 +616,113 @@ def ring(args):
         ' reason="%s"' % "; ".join(reasons) if reasons else ""))
 
 
+# ---- areas ---------------------------------------------------------------------------------
+
+L_M3 = (70, 20)
+
+
+def near(a, b, tol=0.006):
+    return abs(a - b) <= tol
+
+
+def dims_are(box, a, b):
+    """Whether a box (um) measures a by b, either way round."""
+    w, h = box.width(), box.height()
+    return (near(w, a) and near(h, b)) or (near(w, b) and near(h, a))
+
+
+def cells_with(layout, spec, test):
+    """Indexes of the cells holding (in themselves or below) a polygon of layer spec whose
+    box (um) passes test."""
+    index = layout.find_layer(db.LayerInfo(*spec))
+    if index is None:
+        return set()
+    found = set()
+    for cell in layout.each_cell():
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        if any(test(p.bbox().to_dtype(layout.dbu)) for p in region.each()):
+            found.add(cell.cell_index())
+    return found
+
+
+def detector_parts(layout, top, args):
+    """(instances of the detector's cells, extra region of the top cell's shapes) (dbu)."""
+    if args.detector == "mom":
+        wanted = {c.cell_index() for c in layout.each_cell() if c.name == args.cell + "_mom"}
+    elif args.detector == "mos":
+        if args.mos_l is None or args.mos_wf is None:
+            raise TwinError("--detector mos needs --mos-l and --mos-wf")
+        diff = (65, 20)
+        poly_index = layout.find_layer(db.LayerInfo(*L_POLY))
+        diff_index = layout.find_layer(db.LayerInfo(*diff))
+        wanted = set()
+        for cell in layout.each_cell():
+            if cell.cell_index() == top.cell_index():
+                continue
+            gates = (db.Region(cell.begin_shapes_rec(diff_index)) &
+                     db.Region(cell.begin_shapes_rec(poly_index))).merged()
+            if any(dims_are(g.bbox().to_dtype(layout.dbu), args.mos_l, args.mos_wf) for g in gates.each()):
+                wanted.add(cell.cell_index())
+    elif args.detector == "mim":
+        if args.mim_w is None:
+            raise TwinError("--detector mim needs --mim-w")
+        wanted = cells_with(layout, L_CAPM, lambda b: dims_are(b, args.mim_w, args.mim_w))
+        wanted.discard(top.cell_index())
+    else:
+        raise TwinError("unknown detector %s" % args.detector)
+    instances = [i for i in top.each_inst() if i.cell_index in wanted]
+    if any(i.is_regular_array() for i in instances):
+        raise TwinError("%s detector: an arrayed instance" % args.detector)
+    extra = db.Region()
+    if args.detector == "mim" and instances:
+        # the metal3 merged with the caps' bottom plates: the plates, the metal3 between
+        # them and the straps down into the rail
+        capm = db.Region()
+        for i in instances:
+            capm.insert(drawn(layout, i, [layout.find_layer(db.LayerInfo(*L_CAPM))]))
+        extra = flat(layout, top, L_M3).merged().interacting(capm)
+    return instances, extra
+
+
+def drawn(layout, inst, indexes=None):
+    """The drawn shapes of an instance's cell (labels left out), where it is placed."""
+    cell = layout.cell(inst.cell_index)
+    region = db.Region()
+    for index in (layout.layer_indexes() if indexes is None else indexes):
+        region.insert(cell.begin_shapes_rec(index))
+    return region.transformed(inst.cplx_trans)
+
+
+def area(args):
+    if not os.path.isfile(args.gds):
+        raise TwinError("no GDS %s" % args.gds)
+    layout = db.Layout()
+    layout.read(args.gds)
+    tops = [c.name for c in layout.top_cells()]
+    if tops != [args.cell]:
+        raise TwinError("top cells %s, expected only %s" % (tops, args.cell))
+    top = layout.cell(args.cell)
+    shapes = db.Region()
+    for index in layout.layer_indexes():
+        shapes.insert(top.begin_shapes_rec(index))
+    box = shapes.merged().bbox().to_dtype(layout.dbu)
+    print("KTWIN_AREA_MM2 %.10g" % (box.width() * box.height() * 1e-6))
+    if args.detector is None:
+        return
+    instances, extra = detector_parts(layout, top, args)
+    expected = {"mom": 1, "mos": 1, "mim": 2}[args.detector]
+    if len(instances) != expected:
+        raise TwinError("%s detector: %d instances of its cells, expected %d" % (
+            args.detector, len(instances), expected))
+    whole = extra.bbox()
+    for i in instances:
+        whole += drawn(layout, i).bbox()
+    d = whole.to_dtype(layout.dbu)
+    print("KTWIN_DETECTOR %s parts=%d box=%s,%s,%s,%s mm2=%.10g" % (
+        args.detector, len(instances) + extra.count(), um(d.left), um(d.bottom), um(d.right),
+        um(d.top), d.width() * d.height() * 1e-6))
+
+
 # ---- command line ------------------------------------------------------------------------
 
 def main(argv):
@@ -628,10 +748,17 @@ def main(argv):
     p.add_argument("--lu-dist", type=float, required=True)
     p.add_argument("--net", default="VSS")
     p.add_argument("--vdd", default="VDD")
+    p = sub.add_parser("area")
+    p.add_argument("gds")
+    p.add_argument("cell")
+    p.add_argument("--detector", choices=["mim", "mos", "mom"])
+    p.add_argument("--mim-w", type=float)
+    p.add_argument("--mos-l", type=float)
+    p.add_argument("--mos-wf", type=float)
     args = parser.parse_args(argv[1:])
     try:
-        if args.what == "ring":
-            ring(args)
+        if args.what in ("ring", "area"):
+            {"ring": ring, "area": area}[args.what](args)
             return 0
         if not os.path.isfile(args.deck):
             raise TwinError("no deck %s" % args.deck)

@@ -54,15 +54,17 @@ namespace eval xt {
     # The loosest agreement any twin may claim: a factor of 2 is 50 % off, min for max
     # or a swapped sense further still.
     variable max_tol 0.15
-    # row -> the twin of its figure. corner: the row's worst corner of the view when this
-    # was written (where the sign-off did not run it, CI's short set, the worst corner it
-    # ran). tol: the agreement asked for (measured when written: under 0.5 % for every
-    # figure; see cells/rclamp/README.md). floor: an absolute agreement for figures that
-    # are 0 in the models (detector_leak, below).
+    # row -> the twin of its figure. corner: a corner of CI's short set (tt27 ff85 ss85
+    # ssm40 sf85 fs85) where the row is at or near its worst, so the full sign-off and
+    # CI's check the same corner (ESD peak: ssm40, within 1 % of the MIM cell's worst,
+    # sfm40; where a sign-off did not run the corner, the worst corner it ran). tol: the
+    # agreement asked for (measured when written: under 0.5 % for every figure; see
+    # cells/rclamp/README.md). floor: an absolute agreement for figures that are 0 in
+    # the models (detector_leak, below).
     variable sims {
         leak_standby     {bench twin/bench_leakage   measure i_dev_sum      view extracted corner sf85  tol 0.02}
-        rail_peak_v      {bench twin/bench_esd_pulse measure vpeak_twin     view extracted corner sfm40 tol 0.02}
-        rail_peak_v_10pf {bench twin/bench_esd_pulse measure vpeak_twin     view extracted corner sfm40 tol 0.02}
+        rail_peak_v      {bench twin/bench_esd_pulse measure vpeak_twin     view extracted corner ssm40 tol 0.02}
+        rail_peak_v_10pf {bench twin/bench_esd_pulse measure vpeak_twin     view extracted corner ssm40 tol 0.02}
         powerup_peak_i   {bench twin/bench_powerup   measure i_peak_twin    view extracted corner sf85  tol 0.02}
         on_time_ss       {bench twin/bench_on_time   measure t_on_twin      view extracted corner ss85  tol 0.02}
         detector_c       {bench twin/bench_detector  measure c_det_twin     view schematic corner tt27  tol 0.02}

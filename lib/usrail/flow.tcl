@@ -65,11 +65,6 @@ proc usrail::flow::layout_dir {cell {fault none}} {
     return $dir
 }
 
-# The corners a run plan asks for, cut to a selection ({} = all of them).
-proc usrail::flow::pick {corners selection} {
-    if {![llength $selection]} { return $corners }
-    return [lmap c $corners {expr {$c in $selection ? $c : [continue]}}]
-}
 
 # ---- simulation ------------------------------------------------------------------------
 
@@ -83,7 +78,7 @@ proc usrail::flow::sim_jobs {spec info view base netlist_of selection mc_runs} {
         usrail::ngspice::check_feeds $cell [dict get $plan bench] [dict get $plan feeds]
         set args [list $cell [dict get $plan bench] [dict get $plan conditions] $view]
         set bench_print [usrail::inputs::bench $cell [dict get $plan bench] [dict get $plan conditions]]
-        foreach c [pick [dict get $plan corners] $selection] {
+        foreach c [usrail::spec::pick [dict get $plan corners] $selection] {
             set corner [usrail::spec::corner $spec $c]
             set netlist [{*}$netlist_of $corner]
             set job [usrail::ngspice::prepare [file join $base sim $view $key $c] {*}$args \
@@ -92,7 +87,7 @@ proc usrail::flow::sim_jobs {spec info view base netlist_of selection mc_runs} {
                 [sim_inputs $info $view $corner $netlist $bench_print 0]]]
         }
         if {!$mc_runs} { continue }
-        foreach c [pick [dict get $plan mismatch] $selection] {
+        foreach c [usrail::spec::pick [dict get $plan mismatch] $selection] {
             set corner [usrail::spec::corner $spec $c]
             set netlist [{*}$netlist_of $corner]
             foreach mc [mc_chunks $mc_runs [dict get $spec montecarlo seed]] {

@@ -169,10 +169,10 @@ proc usrail::report::judge_cell {spec cell figures {stale {}} {selection {}}} {
             set here [where $mine view $view]
             set was [where $old view $view]
             dict set judged [list $id $view] [judged_line $row [where $here mc ""] \
-                [usrail::flow::pick [dict get $row corners] $selection] [where $was mc ""]]
+                [usrail::spec::pick [dict get $row corners] $selection] [where $was mc ""]]
             if {[dict exists $row mismatch]} {
                 dict set judged [list $id "$view mm"] [judged_line $row [mc_runs $here] \
-                    [usrail::flow::pick [dict get $row mismatch] $selection] [mc_runs $was]]
+                    [usrail::spec::pick [dict get $row mismatch] $selection] [mc_runs $was]]
             }
         }
     }
@@ -278,7 +278,7 @@ proc usrail::report::print_table {lines} {
 }
 
 proc usrail::report::cell_table {spec cell judged figures {selection {}}} {
-    set corners [usrail::flow::pick [dict keys [dict get $spec corners]] $selection]
+    set corners [usrail::spec::pick [dict keys [dict get $spec corners]] $selection]
     set lines [list [list row view limit brief {*}$corners worst margin status]]
     dict for {key j} $judged {
         lassign $key id view

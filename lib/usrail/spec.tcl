@@ -300,6 +300,12 @@ proc usrail::spec::resolve_corners {spec names} {
     return [in_spec_order $spec $want]
 }
 
+# Corners (a run plan's, a row's) cut to a selection ({} = all of them).
+proc usrail::spec::pick {corners selection} {
+    if {![llength $selection]} { return $corners }
+    return [lmap c $corners {expr {$c in $selection ? $c : [continue]}}]
+}
+
 proc usrail::spec::in_spec_order {spec corners} {
     return [lmap c [dict keys [dict get $spec corners]] {expr {$c in $corners ? $c : [continue]}}]
 }

@@ -335,6 +335,116 @@ Measured: 48.6 x 116.0 um = 0.00564 mm2 (bounding box; milestone 1: 48.6 x 97.7 
 
 Limit: confirmed at 0.015 mm2 (2.7x margin). No revision.
 
+## The detector three ways (issue 10; milestone 2)
+The clamp is three cells that differ only in the detector capacitor: rclamp_mim (two
+cap_mim_m3_1), rclamp_mos (an nfet_01v8 gate, XCM) and rclamp_mom (a drawn MOM finger
+cap). Every other device, the grid and the benches are shared. The design value is the
+MIM pair's, detector_c = 2 x 2 fF/um2 x (22.2 + 0.15)^2 um2 = 1.998 pF: tau = 200 ns.
+The comparison table is generated from the sign-off's figures (`usrail datasheet
+rclamp`, doc/datasheet.md); what follows is why each detector is drawn as it is.
+
+### The MOS detector: sized for the event, not for the same RC
+In standby VX = VDD = 1.2 V, so the gate is inverted and the capacitance per area is
+near the oxide's: toxe = 4.148 nm (the kit's card) gives Cox = 3.9 x 8.85 fF/um / 4.148 nm
+= 8.3 fF/um2; measured, the device alone at 1.2 V, tt 27 C: 7.74 fF/um2 (poly and
+inversion-layer depletion take 7 %). The same RC at 1.2 V then needs 2 pF / 7.74 fF/um2 =
+258 um2 of gate: three fingers of 5.83 x 14.85 um fill the cell's width (measured
+1.999 pF).
+
+An event, though, starts with VX at 0 V, where the gate is depleted: there the same
+device holds 0.57 pF (29 %, tt 27 C; 27 % at ss -40 C). Charging VX to the level where the
+chain stops seeing an event takes the integral of C(V) dV, not 2 pF x V:
+
+  Q(0 -> 0.5 V) = about 0.85 pF x 0.5 V = 0.43 pC  (the C-V below 0.5 V, tt 27 C,
+                                                    scaled to the 2 pF device)
+
+under half the MIM pair's 1.0 pC, so on the 10 ns step of the on-time row VX follows the
+rail more than twice as fast. Measured (schematic, ss -40 C, the on-time bench probed): VX is
+0.23 V at 10 ns and 0.35 V at 20 ns (the MIM pair: 0.09 and 0.15 V); the fast path XPF
+sees at most 0.97 V of drive, below its cold |Vtp| plus the drive it needs to charge the
+discharge gate's 6 pF, which reaches only 0.29 V; inv1's output A stops at 0.66 V, so the
+chain never trips: on-time 0 ns, in both views. The cliff, by sweep of mos_wf at ss -40 C
+(schematic): 6.6 um (2.28 pF at 1.2 V, 0.62 pF at 0 V) fails, 6.9 um (2.38 pF, 0.64 pF)
+fires for 879 ns. The worst ss corner is the cold one: the highest thresholds.
+
+Sized instead for margin on that cliff: mos_wf = 8.75 um, 3.0 pF at 1.2 V and 0.85-0.94
+pF at 0 V (1.4x the cliff's 0.64 pF), 1.5x the design value at standby. What the larger
+standby capacitance costs: the detector lags a 1 us power-up ramp by tau dV/dt = 300 ns x
+1.2 V/us = 0.36 V (about 0.4 V with hh's high R), against the MIM's 0.24-0.28 V, still short of the trip (the fast
+path needs |Vtp|, 0.45 V hot); measured power-up peak within 2 % of the MIM cell's (the
+table). The sweep of mos_wf (schematic, ssm40 ss27 ss85 ff85 sf85 tt27):
+
+| mos_wf (um) | C at 1.2 V / 0 V, ss -40 C (pF) | on-time at ss | power-up peak | brown-out (stretch) |
+|---|---|---|---|---|
+| 5.83 (same RC) | 2.01 / 0.55 | 0 ns @ssm40 | 4.3 uA | 0 ns |
+| 7.3 | 2.52 / 0.68 | 947 ns @ss85 | 4.7 uA | 261 ns @ss85 |
+| **8.75** | 3.02 / 0.82 | 964 ns @ss85 | 5.2 uA | 459 ns @ss85 |
+| 11.7 | 4.04 / 1.09 | 986 ns @ss85 | 6.0 uA | 559 ns @ss85 |
+
+The brown-out after a pulse on the powered rail (a stretch row the MIM cell misses at
+extracted ss 85 C too) grows with the standby capacitance: the clamp holds the gate for
+as long as VX takes to recharge. The cliff wins: a clamp that does not fire on a fast edge
+protects nothing.
+
+Leakage. The models carry no gate tunnelling (igcmod = igbmod = 0 in all 180 bins of the
+kit's nfet_01v8 tt card) and the source, drain and body all sit at VSS, so the simulated
+detector leakage is 0 at every corner: the gap is the whole of the figure. An estimate:
+the paper's NMOS cap, 2.0 nm of oxide, leaked 50.9 uA at 1 V over 29 x 28 um, 6.3 A/cm2.
+Direct tunnelling through SiO2 falls about four decades per nanometre of oxide in the
+published J-V data for 1.5-3.5 nm films; 2.15 nm more oxide and 1.2 V instead of 1 V
+give of order 1e-8 to 1e-7 A/cm2, and over the 390 um2 of XCM, 0.04-0.4 pA. An estimate
+of an extrapolation, not a measurement: three decades under the clamp's own 0.19 nA at
+27 C, five under its 14 nA at 85 C. The sky130 1.8 V oxide, twice the paper's thickness, is why
+the MOS detector is viable here at all: the paper's NMOS-cap clamp drew 828 uA.
+
+### The MOM detector: the paper's estimate against Magic's extraction
+Drawn as in the paper (Fig. 7): fingers alternate nets along each layer and between the
+two layers, so neighbours couple sideways in a layer and through the dielectric between
+metal1 and metal2. Metal1 and metal2 at their minimum width and space (0.14 / 0.14 um)
+are the densest pair drawn here, 0.88 fF/um2 (metal1-metal4 at their common 0.3 / 0.3
+um: 0.79). With the Magic tech file's own nominal figures (lib/usrail/momcap.tcl):
+
+  C_LY: metal1 44 / (0.14 + 0.25) = 112.8 aF/um, metal2 50 / (0.14 + 0.30) = 113.6 aF/um
+  C_AY: 133.86 aF/um2 x 0.14 um = 18.7 aF/um
+  eq. (1) = L (FX - 1) (C_L1 + C_L2) + L FX C_AY
+          = 47.5 x 167 x 226.5 aF + 47.5 x 168 x 18.7 aF = 1.797 + 0.149 = 1.946 pF
+  eq. (2) = eq. (1) + FX MY C_edge, C_edge = w C_LY at the 0.14 um end gap: + 5.3 fF
+
+Magic extracts 1.952 pF between the MOM's two terminals (the cell alone), and 48.6 fF
+more from the VX fingers to the substrate: eq. (1) is 0.3 % under, eq. (2) 0.03 %. The
+paper's 12-15 % and 2-6 % compare its estimates with silicon; here both sides are the
+same model: Magic's extractor sums the same sidewall and overlap terms with the same
+coefficients (its fringe to the layer below adds nothing in this drawing, where every
+finger's neighbours below are its own net's). The agreement checks the drawing (finger
+count, lengths, layers, the nets of both sets) and the arithmetic, not the physics; the
+extraction styles show how far the tech file itself lets the physics move: the MOM cell
+alone at ngspice(hrhc) and (lrhc) 2.562 pF (+31 %), at (hrlc) and (lrlc) 2.170 pF (+11 %:
+these "low C" styles give minimum-spaced metal more sidewall than the nominal one, 35.6 /
+(0.14 + 0.14) against 44 / (0.14 + 0.25) aF/um on metal1). The extracted view simulates
+each corner on its own style, so the MOM cell's corners carry that spread.
+
+In the cell, the capacitance between VX and VSS (substrate included) is 2.009 pF,
+0.5 % over the design value. LVS sees the fingers as the metal of VX and VSS, so it
+cannot tell a finger set on the wrong net or left floating: the gate mom_c_design_err
+can. With the VSS set left floating (fault mom_float, DRC and LVS clean) VX keeps 56 fF
+to VSS, 97 % off. (Magic's RC extraction, with extresist, spreads a node's capacitance
+over its resistor network and wrote about 2 pF from VX to VSS on that fault as well as
+the 1.95 pF to the floating set: the gate reads a capacitance-only extraction.)
+
+Limit (milestone 2): mom_c_design_err <= 10 %, the issue's figure, confirmed. The
+detector's capacitance sets the on-time's first step and the power-up lag, tau ln 2 and
+tau dV/dt: both rows keep margins of 3x and more (above), so 10 % of tau moves neither
+near its limit, while a finger set off its net moves the figure by 50 % or more (97 %
+measured). The corner spread of the extraction styles (+11 to +31 %) is not this gate's:
+those corners are simulated on their own extraction.
+
+### What stays the same
+The discharge device, chain and grid dominate the binding rows: leakage, power-up and
+on-time are within a few per cent across the three cells (the table). The peak rail
+voltage differs by the fast path's drive: XPF's gate is VX, and the MOS detector, small
+at 0 V, lets VX rise sooner, so XPF drives less; MOS about 0.1-0.15 V above the MIM cell at
+the cold corners.
+
 ## Sign-off rows (DRC 0, LVS match, guard ring, faults caught, extracted rows met)
 Pass/fail rows with no analysis to revise: confirmed as written.
 

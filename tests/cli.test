@@ -78,3 +78,14 @@ test cli-check-nokit {check needs no kit: it reads the spec and the figures} -bo
     lassign [usrail_cli_env {PDK_ROOT /nonexistent/pdk} check rclamp_mim] code out
     list $code [regexp {UNMET \(\d+\):} $out]
 } -result {0 1}
+
+test cli-datasheet-1 {datasheet needs a cell folder, and one that exists} -body {
+    list [usrail_cli datasheet] [usrail_cli datasheet nosuch]
+} -result {{1 {usrail: datasheet needs a cell folder: usrail datasheet FOLDER [--out FILE]}} {1 {usrail: datasheet: no cell folder cells/nosuch}}}
+
+test cli-check-corners {check --corners judges those corners and says so; an unknown corner is refused} -body {
+    set b [scratch cli check_corners]
+    lassign [usrail_cli_env [list USRAIL_BUILD $b] check rclamp_mim --corners ss] code out
+    list $code [lindex [split $out \n] 0] [regexp -line {^row\s+view\s+limit\s+brief\s+ssm40\s+ss27\s+ss85\s+worst\s+margin\s+status$} $out] \
+        [usrail_cli_env [list USRAIL_BUILD $b] check --corners zz]
+} -result {0 {judged at 3 of 15 corners (ssm40, ss27, ss85): the figures at the others are not judged} 1 {1 {usrail: unknown corner 'zz' (known: ttm40, tt27, tt85, ffm40, ff27, ff85, ssm40, ss27, ss85, sfm40, sf27, sf85, fsm40, fs27, fs85)}}}

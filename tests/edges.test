@@ -229,3 +229,18 @@ test edges-catch-sim-ge-past {on_time_ss (>= 300 ns) at 299.7 ns, 0.1 % past: ca
 test edges-catch-sim-ge-inside {on_time_ss at 300.3 ns, 0.1 % inside, and at exactly 300 ns: not caught} -body {
     lmap v {3.003e-07 3.00000e-07} { sim_catch_edge on_time_ss on_time_300p5.out "t_on = $v" }
 } -result {0 0}
+
+# The drawn MOM's gate as a fault catcher (usrail::faults::momcap_verdict on the figures a
+# fault's extraction gives): mom_c_design_err <= 10 % of the design value, 2 pF.
+proc mom_catch {vx} {
+    set m [dict create mom_c_eq1 1.9e-12 mom_c_eq2 1.9e-12 mom_c_term 1.9e-12 mom_c_vx $vx]
+    return [dict get [usrail::faults::momcap_verdict [usrail::spec::load] rclamp_mom mom_c_design_err $m] caught]
+}
+
+test edges-catch-mom-past {C(VX,VSS) 2.202 pF and 1.798 pF, 10.1 % off either way: caught} -body {
+    list [mom_catch 2.202e-12] [mom_catch 1.798e-12]
+} -result {1 1}
+
+test edges-catch-mom-inside {2.198 pF, 1.802 pF (9.9 % off) and exactly 2.2 pF: not caught} -body {
+    list [mom_catch 2.198e-12] [mom_catch 1.802e-12] [mom_catch 2.2e-12]
+} -result {0 0 0}

@@ -19,20 +19,25 @@ test signoff-1 {usrail signoff runs every step of every clamp variant and exits 
     foreach cell $::signoff_cells {
         set log [signoff_log $cell]
         file mkdir [file dirname $log]
-        dict set runs $cell [open |[list [file join $::repo bin usrail] signoff $cell {*}$::signoff_args >& $log] r]
+        # each run's output to its log; the pipe carries only its exit status, at its end
+        dict set runs $cell [open |[list sh -c {"$@" > "$0" 2>&1; echo "exit $?"} $log \
+            [file join $::repo bin usrail] signoff $cell {*}$::signoff_args] r]
     }
     set codes {}
     dict for {cell chan} $runs {
-        set code 0
-        if {[catch {close $chan} msg opts]} {
-            set ec [dict get $opts -errorcode]
-            set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
-        }
+        set code 99
+        regexp {^exit (\d+)$} [string trim [read $chan]] -> code
+        close $chan
         if {$code != 0} { puts [usrail::read_text [signoff_log $cell]] }
         lappend codes $cell $code
     }
     set codes
 } -result {rclamp_mim 0 rclamp_mos 0 rclamp_mom 0}
+
+# The corners the sign-off ran: CI's short set, or all ({}).
+proc signoff_corners {spec} {
+    return [expr {[llength $::signoff_args] ? [usrail::spec::select_corners $spec ci] : {}}]
+}
 
 proc signoff_has {cell pattern} {
     return [regexp -line -- $pattern [usrail::read_text [signoff_log $cell]]]
@@ -85,7 +90,7 @@ test signoff-figures {every row of every variant that has a bench got a figure a
     set spec [usrail::spec::load]
     set gaps {}
     foreach cell $::signoff_cells {
-        set judged [usrail::report::judge_cell $spec $cell [usrail::report::collect $cell]]
+        set judged [usrail::report::judge_cell $spec $cell [usrail::report::collect $cell] {} [signoff_corners $spec]]
         dict for {key j} $judged {
             set row [usrail::spec::row $spec $cell [lindex $key 0]]
             if {[dict get $row bench] eq "none"} { continue }
@@ -101,7 +106,7 @@ test signoff-binding {every binding row of every variant passes but the behaviou
     set spec [usrail::spec::load]
     set out {}
     foreach cell $::signoff_cells {
-        set judged [usrail::report::judge_cell $spec $cell [usrail::report::collect $cell]]
+        set judged [usrail::report::judge_cell $spec $cell [usrail::report::collect $cell] {} [signoff_corners $spec]]
         dict for {key j} $judged {
             set row [usrail::spec::row $spec $cell [lindex $key 0]]
             if {[dict get $row kind] eq "binding" && [dict get $j status] ne "PASS"} { lappend out "$cell [lindex $key 0]" }
@@ -113,8 +118,8 @@ test signoff-binding {every binding row of every variant passes but the behaviou
 test signoff-area {the area figures are the layout's bounding box and the detector's, non-zero, the detector inside the cell} -body {
     lmap cell $::signoff_cells {
         set figs [usrail::read_figures [usrail::build_dir $cell layout result.tcl]]
-        set a [dict get [lsearch -inline -index 1 $figs area_total] value]
-        set d [dict get [lsearch -inline -index 1 $figs detector_area] value]
+        set a [dict get [lindex [usrail::report::where $figs row area_total] 0] value]
+        set d [dict get [lindex [usrail::report::where $figs row detector_area] 0] value]
         list [expr {$a > 0 && $a < 1}] [expr {$d > 0 && $d < $a}]
     }
 } -result {{1 1} {1 1} {1 1}}
@@ -126,7 +131,7 @@ test signoff-momcap {the MOM's estimates and extractions are measured, and the d
     set v {}
     foreach f $figs { dict set v [dict get $f row] [dict get $f value] }
     set spec [usrail::spec::load]
-    set judged [usrail::report::judge_cell $spec rclamp_mom [usrail::report::collect rclamp_mom]]
+    set judged [usrail::report::judge_cell $spec rclamp_mom [usrail::report::collect rclamp_mom] {} [signoff_corners $spec]]
     list [lsort [dict keys $v]] \
         [expr {[dict get $v mom_c_vx] > 1.8e-12 && [dict get $v mom_c_vx] < 2.2e-12}] \
         [expr {[dict get $v mom_c_term] < [dict get $v mom_c_vx]}] \
@@ -141,7 +146,7 @@ test signoff-datasheet {usrail datasheet writes the MOS / MIM / MOM table from t
     lassign [usrail_cli datasheet rclamp --out $out] code text
     set page [usrail::read_text $out]
     list $code [regexp -line {^\| figure \| MOS \(`rclamp_mos`\) \| MIM \(`rclamp_mim`\) \| MOM \(`rclamp_mom`\) \| paper, 65 nm \|$} $page] \
-        [regexp -line {^\| detector C at 1\.2 V, tt 27 C .*\| 1\.99\d pF \| 2 pF .*\| 2 pF each \(Tables 1, 3\) \|$} $page] \
+        [regexp -line {^\| detector C at 1\.2 V, tt 27 C .*\| 1\.99\d pF \| 2 pF; drawn, VX to VSS extracted: [12]\.\d+ pF \| 2 pF each \(Tables 1, 3\) \|$} $page] \
         [regexp -line {^\| eq\. \(1\), lateral \+ vertical \| [0-9.]+ pF \| [-+][0-9.]+ % \| 12-15 % \(Table 8\) \|$} $page] \
         [regexp -line {^\| 0 \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \|$} $page] \
         [regexp {igcmod = 0 in (\d+) and igbmod = 0 in \1} $page]
@@ -316,27 +321,29 @@ test mc-repeat-1 {mismatch runs repeat bit for bit, differ from each other, and 
 
 # ---- where each figure came from -----------------------------------------------------------
 
-test signoff-inputs {every figure of the sign-off records the inputs of its kind, and check finds each fresh} -body {
+test signoff-inputs {every figure of every variant's sign-off records the inputs of its kind, and check finds each fresh} -body {
     set spec [usrail::spec::load]
-    set info [usrail::cell::load rclamp_mim]
     set kinds $usrail::inputs::kinds
-    set tools {sim ngspice layout magic drc magic lvs {magic netgen} guardring klayout wire {} faults {magic netgen klayout ngspice}}
+    set tools {sim ngspice layout magic drc magic lvs {magic netgen} guardring klayout wire {} momcap magic faults {magic netgen klayout ngspice}}
     set bad {}
     set n 0
-    usrail::inputs::forget
-    foreach f [usrail::report::collect rclamp_mim] {
-        incr n
-        set bench [dict get $spec rows [dict get $f row] bench]
-        set kind [expr {[usrail::spec::is_sim_row [dict get $spec rows [dict get $f row]]] ? "sim_[dict get $f view]" : $bench}]
-        set want [dict get $kinds $kind]
-        foreach t [dict get $tools [lindex [split $kind _] 0]] { lappend want tool:$t }
-        if {[lsort [dict keys [dict get $f inputs]]] ne [lsort -unique [concat $want [expr {[dict get $f mc] ne "" ? "seed" : ""}]]]} {
-            lappend bad "[dict get $f row] $kind: [dict keys [dict get $f inputs]]"
+    foreach cell $::signoff_cells {
+        set info [usrail::cell::load $cell]
+        usrail::inputs::forget
+        foreach f [usrail::report::collect $cell] {
+            incr n
+            set row [usrail::spec::row $spec $cell [dict get $f row]]
+            set kind [expr {[usrail::spec::is_sim_row $row] ? "sim_[dict get $f view]" : [dict get $row bench]}]
+            set want [dict get $kinds $kind]
+            foreach t [dict get $tools [lindex [split $kind _] 0]] { lappend want tool:$t }
+            if {[lsort [dict keys [dict get $f inputs]]] ne [lsort -unique [concat $want [expr {[dict get $f mc] ne "" ? "seed" : ""}]]]} {
+                lappend bad "$cell [dict get $f row] $kind: [dict keys [dict get $f inputs]]"
+            }
+            set why [usrail::inputs::changed $spec $info $f]
+            if {$why ne ""} { lappend bad "$cell [dict get $f row] [dict get $f corner]: stale ($why)" }
         }
-        set why [usrail::inputs::changed $spec $info $f]
-        if {$why ne ""} { lappend bad "[dict get $f row] [dict get $f corner]: stale ($why)" }
     }
-    list [expr {$n > 100}] [lrange $bad 0 4]
+    list [expr {$n > 300}] [lrange $bad 0 4]
 } -result {1 {}}
 
 # A scratch copy of the repository (everything but build/ and .git/), to edit as a user would.

@@ -58,11 +58,6 @@ proc usrail::cell::dir {cell} {
     return [file join $usrail::root cells $cell]
 }
 
-# The name the folder's templates carry (netlist/FOLDER.spice, layout/FOLDER.tcl).
-proc usrail::cell::folder {cell} {
-    return [file tail [dir $cell]]
-}
-
 # Returns {name CELL folder FOLDER ports {..} params {NAME VALUE ..}
 #          faults {NAME {catcher C expect E} ..} wires {ROW {port P gate G} ..}}.
 # The variant's parameters, then overrides {NAME VALUE ..} (a sweep point), win over the

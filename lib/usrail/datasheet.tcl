@@ -24,7 +24,7 @@ namespace eval usrail::datasheet {
 
 proc usrail::datasheet::command {spec argv} {
     if {![llength $argv] || [string match --* [lindex $argv 0]]} {
-        usrail::fail "datasheet needs a cell folder: usrail datasheet FOLDER [--out FILE]"
+        usrail::fail "datasheet needs a cell folder: usrail datasheet FOLDER \[--out FILE\]"
     }
     set argv [lassign $argv folder]
     set cells [usrail::cell::of_folder $folder]

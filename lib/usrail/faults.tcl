@@ -92,9 +92,13 @@ proc usrail::faults::catcher_kind {spec cell id} {
 # A MOM fault: the MOM figures of the fault's layout (already built in dir/layout), and
 # the catcher judged on them as `check` would.
 proc usrail::faults::momcap_catch {spec info f dir} {
-    set cell [dict get $info name]
     set m [usrail::momcap::measure $info [file join $dir layout] [usrail::fresh_dir [file join $dir momcap]]]
-    set id [dict get $f catcher]
+    return [momcap_verdict $spec [dict get $info name] [dict get $f catcher] $m]
+}
+
+# m: the MOM's figures {ROW VALUE ..}; caught when the row judged on them fails on a
+# measured figure.
+proc usrail::faults::momcap_verdict {spec cell id m} {
     set judged [usrail::report::judge_cell $spec $cell [lmap {row value} $m {usrail::figure $row $value}]]
     set j [dict get $judged [list $id -]]
     set row [dict get $spec rows $cell $id]

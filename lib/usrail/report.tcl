@@ -316,7 +316,7 @@ proc usrail::report::check {spec cells {selection {}}} {
         usrail::fail "check: the spec is released: it is checked at every corner, not at [join $selection {, }]"
     }
     if {$partial} {
-        usrail::say "judged at [llength $selection] of [dict size [dict get $spec corners]] corners ([join $selection {, }]): the figures at the others are not judged"
+        usrail::say "judged at [llength $selection] of [dict size [dict get $spec corners]] corners ([join [usrail::spec::in_spec_order $spec $selection] {, }]): the figures at the others are not judged"
     }
     set unmet {}
     foreach cell $cells {

@@ -14,7 +14,7 @@ namespace eval usrail::spec {
     variable views   {schematic extracted}
     variable units   {V 1 mV 1e-3 A 1 mA 1e-3 uA 1e-6 nA 1e-9 pA 1e-12
                       s 1 us 1e-6 ns 1e-9 mm2 1 um2 1e-6 % 1 count 1 bool 1 Ohm 1 mOhm 1e-3
-                      pF 1e-12 fF 1e-15 fA 1e-15}
+                      pF 1e-12 fF 1e-15}
     # a row's cells: the datasheet's (all cells of its folder), narrowed by `cells`; a row
     # written in the spec itself names them with `cell` or `cells`
     variable required {text brief limit unit kind bench}
@@ -46,7 +46,7 @@ proc usrail::spec::load {{file ""}} {
         montecarlo {runs 0 seed 0} conditions {} corners {} cornersets {} rows {}]
     variable seen {}
     variable declared {}
-    declare_file $file $file {corner cornerset row released milestone montecarlo conditions datasheet} {}
+    declare_file $file {corner cornerset row released milestone montecarlo conditions datasheet} {}
     set state $parsed
     dict for {name members} [dict get $state cornersets] {
         foreach c $members {
@@ -57,10 +57,11 @@ proc usrail::spec::load {{file ""}} {
         lassign $d where cell id row
         dict set state rows $cell $id [check_row $where $id [dict set row cell $cell] $state]
     }
-    dict for {cell rows} [dict get $state rows] {
-        dict for {id row} $rows {
-            if {[dict get $row bench] eq "calc"} { check_calc $file $cell $id $row $rows }
-        }
+    # a calculation names other rows of its cell: checked once all are in
+    foreach d $declared {
+        lassign $d where cell id
+        set row [dict get $state rows $cell $id]
+        if {[dict get $row bench] eq "calc"} { check_calc $where $cell $id $row [dict get $state rows $cell] }
     }
     check_milestone $file $state
     return $state
@@ -68,7 +69,7 @@ proc usrail::spec::load {{file ""}} {
 
 # Evaluates one spec or datasheet file in a safe interpreter that knows only `commands`;
 # cells: the cells a datasheet's rows bind ({} in the spec itself).
-proc usrail::spec::declare_file {spec file commands cells} {
+proc usrail::spec::declare_file {file commands cells} {
     set interp [interp create -safe]
     foreach cmd $commands {
         interp alias $interp $cmd {} usrail::spec::declare_$cmd $file $cells
@@ -93,7 +94,7 @@ proc usrail::spec::declare_datasheet {file - folder path} {
     }
     set sheet [file join [file dirname $file] $path]
     if {![file readable $sheet]} { bad $file "datasheet $folder: cannot read $sheet" }
-    declare_file $file $sheet row $cells
+    declare_file $sheet row $cells
 }
 
 # A statement that sets one thing for the whole table may appear once: a second one

@@ -4,16 +4,38 @@ A power-rail clamp and an SRAM for a 1.2 V SRAM power domain on SKY130 (sky130A)
 `usrail`, the Tcl tool that signs them off: transistor benches over corners, a Magic Tcl
 layout, full-deck DRC, LVS with sizes, a guard-ring rule check, RC extraction, the same
 benches on the extracted netlist, planted faults that each check must catch, and a check
-of every figure against the specification table (`spec/usrail.spec`).
+of every figure against the specification table (`spec/usrail.spec`, which includes each
+cell folder's datasheet of rows).
 
-Cells (one folder each, one sub-folder per view):
+Cells (one folder each, one sub-folder per view; a folder may hold several variants of
+one design, each a cell of its own):
 
-| cell | what | state |
-|---|---|---|
-| `cells/rclamp` | RC-triggered rail clamp: 100 kOhm xhigh_po + 2 pF MIM detector, three-inverter chain plus a one-stage fast path (pfet VX -> VG) and a gate bleed (diode-connected nfet VG -> VSS: lets go of a powered rail), nfet_01v8 discharge device (W = 2400 um, L = 0.25) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, milestone 1: every clamp row met in both views at 15 corners and under 40-run mismatch; see `cells/rclamp/README.md` and `cells/rclamp/doc/hand_analysis.md` |
-| sram8t | 8x8 8T SRAM | specification rows only (UNMET) |
+| folder | cells | what | state |
+|---|---|---|---|
+| `cells/rclamp` | `rclamp_mim`, `rclamp_mos`, `rclamp_mom` | RC-triggered rail clamp: 100 kOhm xhigh_po + a 2 pF detector built three ways (two cap_mim_m3_1; an nfet_01v8 gate; a drawn MOM finger cap on metal1-metal2), three-inverter chain plus a one-stage fast path (pfet VX -> VG) and a gate bleed (diode-connected nfet VG -> VSS: lets go of a powered rail), nfet_01v8 discharge device (W = 2400 um, L = 0.25) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, each variant signed off: every binding row met in both views at 15 corners and under 40-run mismatch, DRC 0, LVS match, ring pass, every fault caught; the three compared in `cells/rclamp/doc/datasheet.md` (generated); see `cells/rclamp/README.md` and `doc/hand_analysis.md` (milestones 1 and 2) |
+| `cells/sram8t` | `sram8t` | 8x8 8T SRAM | specification rows only (UNMET) |
 
-### rclamp beyond the brief (issue 9), measured at 15 corners, both views
+### The detector three ways (issue 10), full sign-off, 15 corners, both views
+| | MOS | MIM | MOM | paper, 65 nm |
+|---|---|---|---|---|
+| detector C at 1.2 V / least over 0-1.2 V (tt 27 C) | 3.00 / 0.85 pF | 2.00 pF | 2.00 pF; drawn 2.009 pF extracted VX-VSS | 2 pF |
+| detector area / clamp area | 496 um2 / 0.00489 mm2 | 1239 um2 / 0.00564 mm2 | 2277 um2 / 0.00670 mm2 | MOS 34x37, MIM 34x34, MOM 36x37 um |
+| detector leakage (models: no gate tunnelling) | 0 | 0 | 0 | NMOS cap 50.9 uA; MIM, MOM < 20 pA |
+| clamp leakage tt 27 / ff 85 / worst (extracted) | 0.19 / 9.80 / 14.1 nA @sf85 | 0.19 / 9.80 / 14.1 nA | 0.19 / 9.80 / 14.1 nA | NMOS-cap clamp 828 uA, MOM clamp 358 nA (25 C) |
+| on-time at ss, worst | 1092 ns | 1094 ns | 1094 ns | |
+| power-up peak, worst | 8.26 uA | 8.22 uA | 8.42 uA | |
+| extracted peak rail, worst | 2.562 V @sfm40 | 2.427 V | 2.380 V | |
+
+(From `cells/rclamp/doc/datasheet.md`, which `make signoff` regenerates.) The MOS gate,
+sized for the same RC at 1.2 V, holds a quarter of that at 0 V, where an event starts:
+the clamp then never fired on the 10 ns step at ss -40 C; it is drawn at 3.0 pF. The
+MOM's eq. (1) and (2) from the tech file's coefficients meet Magic's extraction within
+0.3 % and 0.03 % (the paper's 12-15 % and 2-6 % compare with silicon; here both sides
+are the same model); its drawn capacitance is gated within 10 % of the design value
+(mom_c_design_err, binding since milestone 2, 0.46 %). The models have no gate
+tunnelling: the MOS detector's leakage is estimated, not simulated (0.04-0.4 pA).
+
+### rclamp beyond the brief (issue 9), measured at 15 corners, both views (the MIM cell)
 - Peak rail under the brief's 1 A pulse, unpowered, no added capacitance: 2.427 V extracted
   at the worst corner (sfm40; schematic 2.287 V @ssm40), under the 2.5 V design target,
   from a one-stage fast path (a pfet from VDD to VG gated by VX) beside the chain, and the
@@ -51,24 +73,32 @@ else `python3`.
 
 ## The two commands
 ```
-make signoff      # sign-off of rclamp: bin/usrail signoff rclamp (about 9 min on 8 cores)
-make test         # the tests, the full sign-off among them; last line "N passed, N failed"
+make signoff      # the three clamp variants signed off at every corner, then the
+                  # comparison page and the check (about 21 min on 8 cores)
+make test         # the tests, the variants' sign-off among them; last line "N passed, N failed"
 ```
-CI (`bash .ci/run`) runs `make test` (about 11 min on 8 cores), then prints
-`bin/usrail check`: the table and the UNMET list. `USRAIL_SIGNOFF=short make test` runs the
-sign-off test on CI's short corner set (`cornerset ci`) with 8 mismatch runs.
+`make signoff` runs `bin/usrail signoff CELL` for rclamp_mim, rclamp_mos and rclamp_mom,
+then `bin/usrail datasheet rclamp` (writes `cells/rclamp/doc/datasheet.md`) and
+`bin/usrail check`. `make test` runs the three sign-offs side by side on CI's short corner
+set (`cornerset ci`: each row's worst corner and every extraction style but lrlc) with 8
+mismatch runs; `USRAIL_SIGNOFF=full make test` runs them at every corner. CI (`bash
+.ci/run`) runs `make test`, then prints `bin/usrail check --corners ci` (the corners that
+ran): the tables and the UNMET list.
 
 ## The tests
 `tests/all.tcl` runs every `tests/*.test` (`USRAIL_TESTS="spec report"` picks some):
-- unit tests that need no sign-off: the spec and its refusals (`spec`), the check and its
-  stale figures (`report`), every gate at its edge, one count or 1 % each side
-  (`edges`; the table in `tests/cases/EDGES.md`), the decks the tool writes held against
-  the spec field by field (`decks`), tool outputs (`parsers`), the fault catchers on real
-  Magic and netgen runs (`faults`), the ring check (`guardring`), the command line, the
-  set-up, interrupts and unwritable folders (`cli`, `setup`, `runs`);
-- the sign-off itself (`signoff`), with the stale cases run on scratch copies, then an
-  independent twin of every figure (`xcheck`: a second bench, formulated differently, at
-  one corner; `xcheck_layout`: KLayout's own decks against Magic and netgen);
+- unit tests that need no sign-off: the spec, its datasheets, milestones and refusals
+  (`spec`), the check and its stale figures (`report`), the calculated rows at their
+  edges (`calc`), every gate at its edge, one count or 1 % each side (`edges`; the table
+  in `tests/cases/EDGES.md`), the decks the tool writes held against the spec field by
+  field, every variant (`decks`), tool outputs (`parsers`), the fault catchers on real
+  Magic and netgen runs (`faults`), the ring check (`guardring`), the MOM's estimates by
+  hand (`momcap`), cells, variants and the netlist's directives (`corner`), the command
+  line, the set-up, interrupts and unwritable folders (`cli`, `setup`, `runs`);
+- the sign-off of the three variants (`signoff`), the comparison page generated from it,
+  the stale cases run on scratch copies, then an independent twin of every figure of
+  every variant (`xcheck`: a second bench or tool, formulated differently, at one corner;
+  `xcheck_layout`: KLayout's own decks against Magic and netgen);
 - `mutate`: `tests/mutate` applies each break of `tests/cases/mutate/breaks.txt` (a `<=`
   made `<`, every corner at 27 C, `min` for `max`, the exit status ignored, ...) to a
   scratch copy and runs the test files the break names: each must fail there, and pass on
@@ -81,18 +111,24 @@ bin/usrail layout CELL [--fault NAME]    a fault goes to build/CELL/faults/NAME/
 bin/usrail drc|lvs|guardring CELL [--fault NAME]
 bin/usrail pex CELL [--corners LIST]     one RC extraction per extraction style in use
 bin/usrail wire CELL                     wiring resistance of the cell's `wire` figures
+bin/usrail momcap CELL                   the drawn MOM: the paper's estimates, its extraction
 bin/usrail faults CELL                   build every planted fault; each must break its own check
 bin/usrail sweep CELL PARAM V1,V2,... [--corners LIST] [--layout yes|no] [--jobs N]
-bin/usrail check [CELL]
+bin/usrail check [CELL] [--corners LIST]
 bin/usrail signoff CELL [--corners LIST] [--mc-runs N] [--jobs N]
+bin/usrail datasheet FOLDER [--out FILE] the detector variants of a folder compared
 ```
+A CELL is a cell, not a folder: `rclamp_mim`, `rclamp_mos`, `rclamp_mom`, `sram8t`.
 `--corners` takes corner names and corner-set names (`all`, `ss`, `ci`) from the spec,
 comma separated; by default each row runs at its own corners. `--mc-runs` sets the
-mismatch runs (the spec's `montecarlo runs`, 40; 0 skips them).
+mismatch runs (the spec's `montecarlo runs`, 40; 0 skips them). `check --corners` judges
+only those corners (a sign-off run on a short set; `signoff --corners` ends with it) and
+says so; a released spec is checked at every corner. `datasheet` refuses a page that
+lacks a fresh figure, naming it.
 
 Each run has its own folder: `build/CELL/<step>/...`,
 `build/CELL/sim/<view>/<bench run>/<corner>/`, `build/CELL/mc/<view>/<bench run>/<corner>/partN/`,
-`build/CELL/pex/<extraction style>/`, `build/CELL/sweep/PARAM=VALUE/`. A simulation folder
+`build/CELL/pex/<extraction style>/`, `build/CELL/momcap/`, `build/CELL/sweep/PARAM=VALUE/`. A simulation folder
 holds the composed corner (`corner.lib`: the kit's FET section with the corner's R/C files
 swapped in), the netlist with the corner's resistor temperature factor applied
 (`dut.spice`), the bench filled in from the spec (`bench.spice`), the tool's output
@@ -129,7 +165,9 @@ layout script with a switch, each in `build/CELL/faults/NAME/`. A fault counts a
 only for its own reason: DRC must name the cut rule at the place the script marked; LVS
 must match the topology with property errors on the named device alone; the ring check
 must fail; a simulated row must fail on a measured figure of the RC-extracted fault at
-the row's corners. A crash or a missing figure reads "not caught", with the reason.
+the row's corners; a row of the drawn MOM (measured by `momcap` or calculated from such
+rows) must fail on the fault's MOM figures. A crash or a missing figure reads "not
+caught", with the reason.
 
 Two measured speed-ups, worth knowing before reading the toolchain notes: loading the kit
 by `.lib sky130.lib.spice SECTION` costs about 4 s a run here, while the same section's
@@ -150,22 +188,25 @@ spec does not define.
 `usrail signoff` ends with a profile (also `build/CELL/profile.txt`): per step the tool
 runs it started, the ngspice model loads among them (one per process, one more per
 `reset` of a Monte Carlo loop), the CPU those runs used (the kernel's account of
-finished children) and the wall time. The full rclamp sign-off, 8 jobs at a time:
+finished children) and the wall time. The full sign-off of rclamp_mom (the others within
+7 %), run with the two other variants' beside it, 2 jobs each on 8 cores:
 
 ```
 step           runs  model loads  CPU s   wall s  CPU/wall
-layout         1     0            1.4     1.4     0.98
-drc            1     0            1.4     1.5     0.99
-lvs            2     0            27.7    27.8    1.0
-guardring      1     0            2.2     2.3     0.99
-sim schematic  185   313          285.2   44.0    6.49
-pex            3     0            5.9     2.1     2.85
-wire           2     2            0.1     0.3     0.16
-sim extracted  185   313          4147.6  534.7   7.76
-faults         39    18           109.9   47.0    2.34
-total          419   646          4581.4  660.9   6.93
+layout         1     0            1.0     1.0     0.98
+drc            1     0            1.1     1.2     0.98
+lvs            2     0            13.6    13.6    1.0
+guardring      1     0            1.2     1.2     0.99
+momcap         1     0            0.8     0.9     0.96
+sim schematic  200   328          230.2   145.1   1.59
+pex            3     0            3.1     2.1     1.51
+wire           2     2            0.0     0.2     0.26
+sim extracted  185   313          2838.5  1475.7  1.92
+faults         41    18           85.8    58.6    1.46
+total          437   661          3175.3  1699.4  1.87
 ```
-The extracted view's transients are the sign-off: 91 % of its CPU (the margin rows of
+The three full sign-offs together: 9,600 s of CPU, 1,771 s of wall on 8 cores (6 jobs).
+The extracted view's transients are the sign-off: 89 % of its CPU (the margin rows of
 issue 9 doubled the runs: 185 per view). A model load costs
 0.2 s on the schematic (the kit's section text is included directly, see above) and
 1.6 s on the extracted netlist (netlist reading and subcircuit expansion), against runs of
@@ -195,7 +236,16 @@ leak_standby  extracted     <=500 nA  <=500 nA  0.0023   0.1916 ...  14.11  ... 
 leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  14.35  ...  14.35 @sf85  +97.1%  PASS
 ```
 - `limit` is the limit in force, `brief` the user's figure (they differ only with a written
-  reason, by 2x at most, fixed at milestone 1: `spec/milestone1.limits`).
+  reason, by 2x at most, fixed at milestone 1: `spec/milestone1.limits`; a row added later
+  is fixed at the milestone that added it, `spec/milestone2.limits`, and no recorded limit
+  moves).
+- A row is a row of one cell: the datasheet's rows bind every variant of its folder, each
+  judged on its own figures, in its own table.
+- A calculated row (`bench calc` in the datasheet) has no run of its own: its figures are
+  derived when `check` runs, from the other rows' lines of the same cell
+  (`lib/usrail/calc.tcl`): `pex_meets` is 1 when every binding line of the extracted view
+  passes; `beh_match_*` and the MOM's `*_err` rows are |A - B| / |B| in %, corner by
+  corner. A stale input makes it stale too.
 - Figures are in the row's unit. `*` marks a lower bound: the run hit its runaway guard
   (the ESD bench stops at 3.9 V rather than hang in impact-ionisation runaway).
 - A `VIEW mm` line holds the row's mismatch runs: the worst run per corner. It passes only
@@ -208,25 +258,34 @@ leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  14.35  ... 
 - `UNMET (N):` lists every binding row that is not PASS, across all cells: the one list of
   what is still owed. Until `released yes` is set in the spec, it does not fail `check`;
   after that any binding miss makes `check` exit 1.
+- `check --corners ci` (CI's) prints only those corners and judges the rows there; its
+  first line says so.
 
 ## Layout of the repository
 ```
 bin/usrail               entry point
-lib/usrail/*.tcl         the tool, one file per job (spec, corner, cell, jobs, ngspice, magic,
-                         netgen, guardring, wire, report, faults, flow); guardring.py is the
-                         KLayout ring check (wiring followed to the VSS label, LU.2 distance)
+lib/usrail/*.tcl         the tool, one file per job (spec, calc, corner, cell, jobs, ngspice,
+                         magic, netgen, guardring, wire, momcap, report, faults, flow,
+                         datasheet); guardring.py is the KLayout ring check (wiring followed
+                         to the VSS label, LU.2 distance), ktwin.py the layout twins
 lib/layout/              layout primitives (rects, via arrays, stacks, straps, rings, area
-                         ports) and the named sky130 rule table, for every cell's Magic script
-spec/usrail.spec         the specification table, every row of the brief: corners and their
-                         R/C and extraction pairing, bench conditions, Monte Carlo, rows
-spec/milestone1.limits   the limits fixed at milestone 1
-cells/<cell>/cell.tcl    cell parameters, planted faults, wiring figures
-cells/<cell>/netlist/    transistor netlist (also the LVS schematic)
-cells/<cell>/layout/     Magic Tcl layout script (floorplan and drawing)
-cells/<cell>/bench/      ngspice bench templates; "* usrail measures: NAME" lists what each
-                         measures, @NAME@ are the spec's conditions
-cells/<cell>/doc/        hand analysis and design notes
+                         ports, the MOM finger cap) and the named sky130 rule table, for
+                         every cell's Magic script
+spec/usrail.spec         the specification table: corners and their R/C and extraction
+                         pairing, bench conditions, Monte Carlo, milestones, and the
+                         datasheets it includes
+spec/signoff.spec        the sign-off rows every drawn cell has (DRC, LVS, pex_meets, faults)
+spec/milestone*.limits   the limits fixed at each milestone
+cells/<folder>/cell.tcl  cell parameters, variants, planted faults, wiring figures
+cells/<folder>/datasheet.spec  the folder's rows, every brief row of its cells
+cells/<folder>/netlist/  transistor netlist template (also the LVS schematic); `*@`
+                         directives choose a variant's parts (lib/usrail/cell.tcl)
+cells/<folder>/layout/   Magic Tcl layout script (floorplan and drawing)
+cells/<folder>/bench/    ngspice bench templates; "* usrail measures: NAME" lists what each
+                         measures, @NAME@ are the spec's conditions, @cell@ the cell's name
+cells/<folder>/doc/      hand analysis, design notes, the generated comparison page
 tests/                   tcltest suites; inputs in tests/cases/ (small Magic layouts, netlists,
-                         recorded tool outputs; guardring/make_cases.py draws the ring cases)
+                         specs and cells, recorded tool outputs; guardring/make_cases.py
+                         draws the ring cases)
 ```
 GDS, extraction output and waveforms are rebuilt, never committed.

@@ -86,7 +86,7 @@ about 110 ns into an event, before XP3 does, so the on-time is the chain's as be
 Analysis and figures: `doc/hand_analysis.md`.
 
 ## Sizing (`usrail sweep`, schematic, worst of 15 corners)
-Each point is its own run folder (`build/rclamp/sweep/PARAM=VALUE/`), its netlist and
+Each point is its own run folder (`build/CELL/sweep/PARAM=VALUE/`; these were run on the MIM cell), its netlist and
 layout built from the same templates with one parameter overridden (nf follows W).
 
 | W (um) | peak rail V (1 A, no Crail) | leakage ff 85 C / worst, sf 85 C (nA) | on-time at ss (ns) | power-up (uA) | area (mm2) |

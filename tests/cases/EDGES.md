@@ -17,11 +17,15 @@
 | catcher: ring | `edges-catch-ring-past` (lu_licon) | `edges-catch-ring-inside` (lu_inside), `guardring-catcher-1` |
 | catcher: sim row `<=` | `edges-catch-sim-le-past` (3.6036 V), `faults-sim-2` (3.601 V) | `edges-catch-sim-le-inside` (3.5964 V, 3.6 V), `faults-sim-2` (3.599 V) |
 | catcher: sim row `>=` | `edges-catch-sim-ge-past` (299.7 ns), `faults-sim-4` (299.5 ns) | `edges-catch-sim-ge-inside` (300.3 ns, 300 ns), `faults-sim-4` (300.5 ns) |
+| calculated `<=` (rel_diff, beh_match_*, mom_c_design_err) | `calc-rel-diff-edge-past` (10.01 %), `calc-rel-diff-param` (2.21 pF: 10.5 % off 2 pF) | `calc-rel-diff-edge-inside` (9.99 %), `calc-rel-diff-edge-at` (10 %), `calc-rel-diff-param` (2.19 pF) |
+| calculated, missing figure | `calc-rel-diff-missing` (a corner of B absent in A: FAIL), `calc-rel-diff-none` (no A at all: UNMET) | `calc-rel-diff-1` |
+| calculated `==` (all_pass, pex_meets) | `calc-all-pass-2` (one mismatch line fails: 0), `calc-all-pass-3` (nothing measured: no figure) | `calc-all-pass-1`, `report-pex-2` |
+| catcher: the MOM's gate | `edges-catch-mom-past` (C(VX,VSS) 10.1 % over and under 2 pF) | `edges-catch-mom-inside` (9.9 % either way, exactly 10 %) |
 
 Tests named `edges-*` are in `tests/edges.test`, `report-*` in `tests/report.test`, `spec-*`
 in `tests/spec.test`, `faults-*` in `tests/faults.test`, `guardring-*` in
-`tests/guardring.test`. Run them with
-`USRAIL_TESTS="edges report spec faults guardring" tclsh tests/all.tcl`.
+`tests/guardring.test`, `calc-*` in `tests/calc.test`. Run them with
+`USRAIL_TESTS="edges report spec faults guardring calc" tclsh tests/all.tcl`.
 
 ## What "just" means for each gate
 

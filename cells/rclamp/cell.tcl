@@ -23,10 +23,10 @@ param mim_w 22.2
 # Sized for the same RC (2 pF measured at 1.2 V: mos_wf 5.83) it never fires on the 10 ns
 # step at ss -40 C: an event starts with VX at 0 V, where the gate is depleted and holds
 # a quarter of its 1.2 V capacitance, so VX follows the rail and the chain never trips
-# (the cliff lies between mos_wf 6.6 and 6.9). Sized instead for 3.0 pF at 1.2 V (tt 27
-# C; 0.94 pF at 0 V against the cliff's 0.64 pF): doc/hand_analysis.md, "The detector
-# three ways". Without the MIM pair the logic sets the cell's width, 47.1 um: three
-# fingers fill it with the most gate length (44.55 um of 47.09 um).
+# (the cliff lies between mos_wf 6.6 and 6.9). Sized instead for 3.0 pF at 1.2 V, tt 27
+# C, and 0.82 pF at 0 V, ss -40 C, against the cliff's 0.64 pF (doc/hand_analysis.md,
+# "The detector three ways"). Without the MIM pair the logic sets the cell's width,
+# 47.1 um: three fingers fill it with the most gate length (44.55 um of 47.09 um).
 param mos_wf 8.75
 param mos_nf 3
 param mos_l 14.85

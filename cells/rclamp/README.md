@@ -24,7 +24,7 @@ first-principles estimate of every binding row is in `doc/hand_analysis.md` (mil
   at VX = 0 V, where an event starts, it is depleted and holds 28 % of that. Sized for
   the same RC (2 pF at 1.2 V, mos_wf 5.83) the clamp never fires on the on-time row's
   10 ns step at ss -40 C (0 ns, both views): VX follows the rail. It is drawn at 3.0 pF
-  (1.4x the cliff's capacitance at 0 V); the sweep and the reason are in
+  (1.27x the cliff's capacitance at 0 V, ss -40 C); the sweep and the reason are in
   `doc/hand_analysis.md`, "The detector three ways". Its C-V is in `doc/datasheet.md`.
   The models have no gate tunnelling: its simulated leakage is 0 at every corner; the
   hand analysis estimates 0.04-0.4 pA for this 4.15 nm oxide (the paper's 2.0 nm one

@@ -367,8 +367,9 @@ chain never trips: on-time 0 ns, in both views. The cliff, by sweep of mos_wf at
 (schematic): 6.6 um (2.28 pF at 1.2 V, 0.62 pF at 0 V) fails, 6.9 um (2.38 pF, 0.64 pF)
 fires for 879 ns. The worst ss corner is the cold one: the highest thresholds.
 
-Sized instead for margin on that cliff: mos_wf = 8.75 um, 3.0 pF at 1.2 V and 0.85-0.94
-pF at 0 V (1.4x the cliff's 0.64 pF), 1.5x the design value at standby. What the larger
+Sized instead for margin on that cliff: mos_wf = 8.75 um, 3.0 pF at 1.2 V and 0.82-0.94
+pF at 0 V over the corners (0.82 pF at ss -40 C, 1.27x the cliff's 0.64 pF there), 1.5x
+the design value at standby. What the larger
 standby capacitance costs: the detector lags a 1 us power-up ramp by tau dV/dt = 300 ns x
 1.2 V/us = 0.36 V (about 0.4 V with hh's high R), against the MIM's 0.24-0.28 V, still short of the trip (the fast
 path needs |Vtp|, 0.45 V hot); measured power-up peak within 2 % of the MIM cell's (the

@@ -74,7 +74,7 @@ else `python3`.
 ## The two commands
 ```
 make signoff      # the three clamp variants signed off at every corner, then the
-                  # comparison page and the check (about 21 min on 8 cores)
+                  # comparison page and the check (1,322 s on 8 cores, a fresh clone)
 make test         # the tests, the variants' sign-off among them; last line "N passed, N failed"
 ```
 `make signoff` runs `bin/usrail signoff CELL` for rclamp_mim, rclamp_mos and rclamp_mom,
@@ -83,7 +83,8 @@ then `bin/usrail datasheet rclamp` (writes `cells/rclamp/doc/datasheet.md`) and
 set (`cornerset ci`: each row's worst corner and every extraction style but lrlc) with 8
 mismatch runs; `USRAIL_SIGNOFF=full make test` runs them at every corner. CI (`bash
 .ci/run`) runs `make test`, then prints `bin/usrail check --corners ci` (the corners that
-ran): the tables and the UNMET list.
+ran): the tables and the UNMET list; 671 s on 8 cores on a fresh clone (the three short
+sign-offs about 8.5 minutes of it, the twins of both files 1 minute).
 
 ## The tests
 `tests/all.tcl` runs every `tests/*.test` (`USRAIL_TESTS="spec report"` picks some):
@@ -135,7 +136,11 @@ swapped in), the netlist with the corner's resistor temperature factor applied
 (`run.out`) and its figures (`result.tcl`). ngspice runs one thread each, with KLU,
 `--jobs` of them at once (default: the core count); Monte Carlo runs 5 to a process, part
 i seeded with the spec's seed + i, so reruns repeat bit for bit and a short set's runs are
-the first runs of a long one. Nothing is trusted from an exit code: ngspice outputs are
+the first runs of a long one. One exception, found in issue 10 and not yet mended: Magic's
+RC extraction (`extresist`) of the same GDS comes out with other node numbers and element
+order from one run to the next (also with address randomisation off), and the extracted
+view's figures move with it by up to about 0.1 % (the MIM cell's on-time at ss 85 C:
+1093.7 and 1095.0 ns in two sign-offs). Nothing is trusted from an exit code: ngspice outputs are
 parsed for errors and failed `.meas`, a missing figure or a missing Monte Carlo run is a
 failure, netgen's report and JSON decide LVS, Magic prints the DRC count and the DRC
 style it ran (anything but drc(full) is refused: Magic keeps its old style when asked for
@@ -189,23 +194,24 @@ spec does not define.
 runs it started, the ngspice model loads among them (one per process, one more per
 `reset` of a Monte Carlo loop), the CPU those runs used (the kernel's account of
 finished children) and the wall time. The full sign-off of rclamp_mom (the others within
-7 %), run with the two other variants' beside it, 2 jobs each on 8 cores:
+7 %), 8 jobs at a time, from `make signoff` on a fresh clone:
 
 ```
 step           runs  model loads  CPU s   wall s  CPU/wall
-layout         1     0            1.0     1.0     0.98
-drc            1     0            1.1     1.2     0.98
-lvs            2     0            13.6    13.6    1.0
-guardring      1     0            1.2     1.2     0.99
-momcap         1     0            0.8     0.9     0.96
-sim schematic  200   328          230.2   145.1   1.59
-pex            3     0            3.1     2.1     1.51
-wire           2     2            0.0     0.2     0.26
-sim extracted  185   313          2838.5  1475.7  1.92
-faults         41    18           85.8    58.6    1.46
-total          437   661          3175.3  1699.4  1.87
+layout         1     0            1.1     1.1     0.99
+drc            1     0            0.9     0.9     0.99
+lvs            2     0            14.4    14.4    1.0
+guardring      1     0            1.0     1.0     1.0
+momcap         1     0            0.7     0.8     0.97
+sim schematic  200   328          224.3   41.2    5.44
+pex            3     0            3.2     1.2     2.75
+wire           2     2            0.1     0.2     0.25
+sim extracted  185   313          2624.4  339.2   7.74
+faults         41    18           78.8    37.6    2.09
+total          437   661          2949.0  437.7   6.74
 ```
-The three full sign-offs together: 9,600 s of CPU, 1,771 s of wall on 8 cores (6 jobs).
+The three full sign-offs one after the other, 8 jobs each (`make signoff`): 8,970 s of
+CPU, 1,318 s of wall (414, 466 and 438 s).
 The extracted view's transients are the sign-off: 89 % of its CPU (the margin rows of
 issue 9 doubled the runs: 185 per view). A model load costs
 0.2 s on the schematic (the kit's section text is included directly, see above) and

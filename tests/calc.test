@@ -93,3 +93,8 @@ test calc-check-1 {arguments are checked against the cell's rows} -body {
         expr {[catch {usrail::calc::check $calc $rows} m] ? $m : "ok"}
     }
 } -result {ok ok {v is simulated: name its view, v/VIEW} {row v has no view 'layout' (its views: schematic extracted)} {row p is itself calculated} {c has no views (bench momcap)} {expected 'all_pass VIEW' with VIEW one of: schematic extracted behavioural} {expected 'all_pass VIEW' with VIEW one of: schematic extracted behavioural}}
+
+test calc-rows-1 {the rows a calculation reads by name: rel_diff's operands, none for all_pass} -body {
+    list [usrail::calc::rows {rel_diff v/behavioural v/extracted}] [usrail::calc::rows {rel_diff c param:x}] \
+        [usrail::calc::rows {rel_diff a b}] [usrail::calc::rows {all_pass extracted}]
+} -result {v c {a b} {}}

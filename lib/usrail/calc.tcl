@@ -2,6 +2,7 @@
 # own: `check` derives its figures from the judged lines of the other rows of the same
 # cell. Each calculation is a namespace usrail::calc::NAME with two procs:
 #   check ROWS ARG ...   refuses arguments that name no row of the cell (an error)
+#   rows ARG ...         the rows of the cell it reads by name ({} when it reads a view)
 #   derive CTX ARG ...   CTX {lines JUDGED params PARAMS}; returns {figures F expected
 #                        CORNERS stale REASON why REASON}: figures in the row's unit,
 #                        the corners it must have a figure at, why its inputs are stale
@@ -21,6 +22,12 @@ proc usrail::calc::check {calc rows} {
     set args [lassign $calc name]
     if {$name ni [known]} { error "unknown calculation '$name' (known: [join [known] {, }])" }
     ${name}::check $rows {*}$args
+}
+
+# The rows a calculation reads by name (a fault's catcher is measured through them).
+proc usrail::calc::rows {calc} {
+    set args [lassign $calc name]
+    return [${name}::rows {*}$args]
 }
 
 proc usrail::calc::derive {calc ctx} {
@@ -51,6 +58,10 @@ proc usrail::calc::all_pass::check {rows view args} {
     if {[llength $args] || $view ni $usrail::calc::views} {
         error "expected 'all_pass VIEW' with VIEW one of: $usrail::calc::views"
     }
+}
+
+proc usrail::calc::all_pass::rows {view} {
+    return {}
 }
 
 proc usrail::calc::all_pass::derive {ctx view} {
@@ -92,6 +103,12 @@ proc usrail::calc::rel_diff::check {rows a b args} {
             error "row $id has no view '$view' (its views: [dict get $row views])"
         }
     }
+}
+
+proc usrail::calc::rel_diff::rows {a b} {
+    return [lsort -unique [lmap op [list $a $b] {
+        expr {[string match param:* $op] ? [continue] : [lindex [split $op /] 0]}
+    }]]
 }
 
 # The corner figures of one operand: {CORNER VALUE ...}; stale: the operand's stale rows.

@@ -78,10 +78,10 @@ proc usrail::faults::catcher_kind {spec cell id} {
     switch [dict get $row bench] {
         momcap { return momcap }
         calc {
-            foreach op [lrange [dict get $row calc] 1 end] {
-                if {[string match param:* $op]} { continue }
-                set from [lindex [split $op /] 0]
-                if {![dict exists $spec rows $cell $from] || [dict get $spec rows $cell $from bench] ne "momcap"} { return "" }
+            set from [usrail::calc::rows [dict get $row calc]]
+            if {![llength $from]} { return "" }
+            foreach id $from {
+                if {[dict get $spec rows $cell $id bench] ne "momcap"} { return "" }
             }
             return momcap
         }

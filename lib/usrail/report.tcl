@@ -153,10 +153,8 @@ proc usrail::report::judged_line {row figs expected {stale {}}} {
 proc usrail::report::judge_cell {spec cell figures {stale {}} {selection {}}} {
     set judged {}
     set rows [usrail::spec::rows_of_cell $spec $cell]
-    if {[llength $selection]} {
-        set figures [at_corners $figures $selection]
-        set stale [at_corners $stale $selection]
-    }
+    set figures [at_corners $figures $selection]
+    set stale [at_corners $stale $selection]
     dict for {id row} $rows {
         if {[dict get $row bench] eq "calc"} { continue }
         set mine [where $figures row $id]
@@ -192,8 +190,9 @@ proc usrail::report::judge_cell {spec cell figures {stale {}} {selection {}}} {
     return $judged
 }
 
-# The figures at the selected corners, and those of no corner (a layout step's).
+# The figures at the selected corners ({} all), and those of no corner (a layout step's).
 proc usrail::report::at_corners {figures selection} {
+    if {![llength $selection]} { return $figures }
     return [lmap f $figures {expr {[dict get $f corner] in [concat - $selection] ? $f : [continue]}}]
 }
 
@@ -322,7 +321,7 @@ proc usrail::report::check {spec cells {selection {}}} {
     foreach cell $cells {
         lassign [freshness $spec $cell [collect $cell]] figures stale
         set judged [judge_cell $spec $cell $figures $stale $selection]
-        cell_table $spec $cell $judged [expr {$partial ? [at_corners $figures $selection] : $figures}] $selection
+        cell_table $spec $cell $judged [at_corners $figures $selection] $selection
         usrail::say ""
         dict for {key j} $judged {
             lassign $key id view

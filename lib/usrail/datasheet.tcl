@@ -38,16 +38,17 @@ proc usrail::datasheet::command {spec argv} {
     return 0
 }
 
-# {DETECTOR CELL ...} in the page's order; every cell must have a detector parameter.
+# {DETECTOR CELL PARAMS} per cell, in the page's order; every cell must have a detector
+# parameter.
 proc usrail::datasheet::columns {cells} {
     variable order
     set by {}
     foreach cell $cells {
         set p [dict get [usrail::cell::load $cell] params]
         if {![dict exists $p detector]} { usrail::fail "datasheet: cell $cell has no detector parameter to compare by" }
-        dict set by [dict get $p detector] $cell
+        dict set by [dict get $p detector] [list $cell $p]
     }
-    return [lmap d $order {expr {[dict exists $by $d] ? [list $d [dict get $by $d]] : [continue]}}]
+    return [lmap d $order {expr {[dict exists $by $d] ? [list $d {*}[dict get $by $d]] : [continue]}}]
 }
 
 # The fresh figures of a cell, collected once.
@@ -144,8 +145,8 @@ proc usrail::datasheet::sizing_note {spec cols} {
     variable titles
     set out {}
     foreach c $cols {
-        lassign $c detector cell
-        set design [dict get [usrail::cell::load $cell] params detector_c]
+        lassign $c detector cell params
+        set design [dict get $params detector_c]
         set ratio [expr {[dict get [figure $spec $cell detector_c schematic tt27] value] / $design}]
         if {abs($ratio - 1.0) <= 0.05} { continue }
         lappend out [format "%s: the detector holds %.2f x the design value (detector_c, %g pF) at 1.2 V, %.2f x at 0 V, where an event starts (doc/hand_analysis.md, \"The detector three ways\")." \
@@ -158,13 +159,13 @@ proc usrail::datasheet::sizing_note {spec cols} {
 # The drawn MOM: the paper's two estimates against Magic's extraction, signed.
 proc usrail::datasheet::mom_section {spec cols} {
     variable paper
-    set cell [lindex [lsearch -inline -index 0 $cols mom] 1]
+    lassign [lsearch -inline -index 0 $cols mom] - cell params
     if {$cell eq ""} { return {} }
     set fig {}
     foreach id {mom_c_eq1 mom_c_eq2 mom_c_term mom_c_vx} { dict set fig $id [figure $spec $cell $id - -] }
     set term [dict get $fig mom_c_term value]
-    set info [usrail::cell::load $cell]
-    set g [usrail::momcap::geometry $info]
+    set g [usrail::momcap::geometry [dict create name $cell params $params]]
+    set design [dict get $params detector_c]
     set out [list "## The drawn MOM (`$cell`): the paper's estimates against the extraction" "" \
         [format "FX = %s fingers, L = %s um, MY = %s layers from metal1, w = %s um, s = %s um, end gap %s um;" \
             [dict get $g fx] [dict get $g l] [dict get $g my] [dict get $g w] [dict get $g s] [dict get $g gap]] \
@@ -178,8 +179,8 @@ proc usrail::datasheet::mom_section {spec cols} {
     }
     lappend out "| Magic, between the MOM's two terminals (the cell alone) | [show [dict get $fig mom_c_term]] | - | - |"
     lappend out [format "| Magic, VX to VSS in the whole cell (the gate: within 10 %% of %s) | %s | %+.1f %% of the design value | - |" \
-        "[format %g [expr {[dict get $info params detector_c] * 1e12}]] pF" [show [dict get $fig mom_c_vx]] \
-        [expr {100.0 * ([dict get $fig mom_c_vx value] - [dict get $info params detector_c]) / [dict get $info params detector_c]}]]
+        "[format %g [expr {$design * 1e12}]] pF" [show [dict get $fig mom_c_vx]] \
+        [expr {100.0 * ([dict get $fig mom_c_vx value] - $design) / $design}]]
     return $out
 }
 

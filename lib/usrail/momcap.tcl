@@ -110,17 +110,15 @@ proc usrail::momcap::between {text net others} {
     regsub -all {\n\+} $text { } text
     foreach line [split $text \n] {
         if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} { continue }
-        if {!(([on $a $net] && [on_any $b $others]) || ([on $b $net] && [on_any $a $others]))} { continue }
+        if {!(([usrail::wire::on_net $a $net] && [on_any $b $others]) || ([usrail::wire::on_net $b $net] && [on_any $a $others]))} { continue }
         set total [expr {$total + [si $value]}]
         incr n
     }
     return [list $total $n]
 }
 
-proc usrail::momcap::on {node net} { return [usrail::wire::on_net $node $net] }
-
 proc usrail::momcap::on_any {node nets} {
-    foreach net $nets { if {[on $node $net]} { return 1 } }
+    foreach net $nets { if {[usrail::wire::on_net $node $net]} { return 1 } }
     return 0
 }
 

@@ -196,10 +196,9 @@ proc usrail::report::at_corners {figures selection} {
     return [lmap f $figures {expr {[dict get $f corner] in [concat - $selection] ? $f : [continue]}}]
 }
 
-# A cell's parameters for the calculations ({} for a cell the tests name without one).
+# A cell's parameters, for the calculations that read one (param:NAME).
 proc usrail::report::cell_params {cell} {
-    if {[catch {usrail::cell::load $cell} info]} { return {} }
-    return [dict get $info params]
+    return [dict get [usrail::cell::load $cell] params]
 }
 
 proc usrail::report::row_line {row id view j corners} {

@@ -86,13 +86,24 @@ test calc-rel-diff-stale {rel_diff: a stale operand makes the calculation stale,
     dict get [calc_derive {rel_diff c param:detector_c} $lines {detector_c 2e-12}] stale
 } -result {figures of c}
 
+test calc-rel-diff-drift {rel_diff: a line it reads that drifted from its calibration gives its reason as the calculation's drift; an undrifted pair none} -body {
+    set b [calc_line FAIL [calc_figs v behavioural {tt27 1.0}]]
+    dict set b drift "behavioural parameters of tt27 were fitted on another transistor view"
+    set e [calc_line PASS [calc_figs v extracted {tt27 1.0}]]
+    set drifted [calc_derive {rel_diff v/behavioural v/extracted} [dict create {v behavioural} $b {v extracted} $e]]
+    set twin [calc_derive {rel_diff v/behavioural v/extracted} [dict create {v behavioural} [calc_line PASS [calc_figs v behavioural {tt27 1.0}]] {v extracted} $e]]
+    list [dict get $drifted drift] [llength [dict get $drifted figures]] [dict get $twin drift]
+} -result {{behavioural parameters of tt27 were fitted on another transistor view} 1 {}}
+
 test calc-check-1 {arguments are checked against the cell's rows} -body {
-    set rows [dict create v {bench bench_x views {schematic extracted}} c {bench momcap} p {bench calc calc {all_pass extracted}}]
+    set rows [dict create v {bench bench_x views {schematic extracted behavioural}} w {bench bench_y views {schematic extracted}} \
+        c {bench momcap} p {bench calc calc {all_pass extracted}}]
     lmap calc {{rel_diff v/behavioural v/extracted} {rel_diff c param:x} {rel_diff v c} {rel_diff c v/layout}
-               {rel_diff p c} {rel_diff c/extracted c} {all_pass layout} {all_pass extracted x}} {
+               {rel_diff p c} {rel_diff c/extracted c} {all_pass layout} {all_pass extracted x}
+               {rel_diff w/behavioural w/extracted} {all_pass behavioural}} {
         expr {[catch {usrail::calc::check $calc $rows} m] ? $m : "ok"}
     }
-} -result {ok ok {v is simulated: name its view, v/VIEW} {row v has no view 'layout' (its views: schematic extracted)} {row p is itself calculated} {c has no views (bench momcap)} {expected 'all_pass VIEW' with VIEW one of: schematic extracted behavioural} {expected 'all_pass VIEW' with VIEW one of: schematic extracted behavioural}}
+} -result {ok ok {v is simulated: name its view, v/VIEW} {row v has no view 'layout' (its views: schematic extracted behavioural)} {row p is itself calculated} {c has no views (bench momcap)} {expected 'all_pass VIEW' with VIEW one of: schematic extracted behavioural} {expected 'all_pass VIEW' with VIEW one of: schematic extracted behavioural} {row w has no view 'behavioural' (its views: schematic extracted)} ok}
 
 test calc-rows-1 {the rows a calculation reads by name: rel_diff's operands, none for all_pass} -body {
     list [usrail::calc::rows {rel_diff v/behavioural v/extracted}] [usrail::calc::rows {rel_diff c param:x}] \

@@ -7,7 +7,7 @@ test cli-usage-1 {no arguments prints usage and exits 2} -body {
 
 test cli-unknown-command {unknown command} -body {
     usrail_cli frobnicate rclamp
-} -result {1 {usrail: unknown command 'frobnicate' (known: sim, layout, drc, lvs, guardring, pex, wire, momcap, faults, sweep, check, signoff, datasheet; usrail --help)}}
+} -result {1 {usrail: unknown command 'frobnicate' (known: sim, layout, drc, lvs, guardring, pex, wire, momcap, faults, sweep, check, signoff, datasheet, calibrate; usrail --help)}}
 
 test cli-unknown-cell {unknown cell} -body {
     usrail_cli drc nosuchcell
@@ -25,9 +25,9 @@ test cli-unknown-corner {unknown corner} -body {
     usrail_cli sim rclamp_mim --corners tt27,zz99
 } -result {1 {usrail: unknown corner 'zz99' (known: ttm40, tt27, tt85, ffm40, ff27, ff85, ssm40, ss27, ss85, sfm40, sf27, sf85, fsm40, fs27, fs85)}}
 
-test cli-unknown-view {unknown view} -body {
-    usrail_cli sim rclamp_mos --view behavioural
-} -result {1 {usrail: unknown view 'behavioural' (known: schematic, extracted)}}
+test cli-unknown-view {unknown view (the behavioural view misspelt)} -body {
+    usrail_cli sim rclamp_mos --view behavioral
+} -result {1 {usrail: unknown view 'behavioral' (known: schematic, extracted, behavioural)}}
 
 test cli-bad-option {unknown option} -body {
     lindex [usrail_cli lvs rclamp_mim --fast 1] 0

@@ -244,3 +244,78 @@ test edges-catch-mom-past {C(VX,VSS) 2.202 pF and 1.798 pF, 10.1 % off either wa
 test edges-catch-mom-inside {2.198 pF, 1.802 pF (9.9 % off) and exactly 2.2 pF: not caught} -body {
     list [mom_catch 2.198e-12] [mom_catch 1.802e-12] [mom_catch 2.2e-12]
 } -result {0 0 0}
+
+# ---- the behavioural view (issue 11): its lines of the binding rows are judged as the
+# transistor views' are, and its match (beh_match_leak, beh_match_vpeak: rel_diff <= 10 %,
+# corner by corner) fails on one corner of many just past its edge, with the behavioural
+# figure on either side of the extracted one, and passes just inside and at it.
+# usrail::report::judge_cell with tests/cases/spec/edges_beh.spec (a <= row and a >= row
+# on the extracted and behavioural views at fifteen corners, and their match) on figures
+# made here: the extracted leakage 100 nA and up (5 % more per corner), the behavioural
+# 5 % above it; the on-time 400 ns extracted, 420 ns behavioural, at ss.
+
+# Figures in SI units; beh: {CORNER FACTOR ...} the behavioural leakage's factor on the
+# extracted at those corners, or {CORNER {nA VALUE}} a value of its own; ontime {CORNER NS}
+# the behavioural on-time there; drop {VIEW CORNER ...} figures left out.
+proc edge_beh_figs {{beh {}} {ontime {}} {drop {}}} {
+    set spec [usrail::spec::load [case spec edges_beh.spec]]
+    set figs {}
+    set k 0
+    foreach c [dict keys [dict get $spec corners]] {
+        set ext [expr {1e-7 * (1 + 0.05 * $k)}]
+        incr k
+        set b [expr {1.05 * $ext}]
+        if {[dict exists $beh $c]} {
+            set how [dict get $beh $c]
+            set b [expr {[lindex $how 0] eq "nA" ? [lindex $how 1] * 1e-9 : $how * $ext}]
+        }
+        lappend figs [usrail::figure leak $ext view extracted corner $c] [usrail::figure leak $b view behavioural corner $c]
+        if {$c in {ssm40 ss27 ss85}} {
+            set t [expr {[dict exists $ontime $c] ? [dict get $ontime $c] : 420}]
+            lappend figs [usrail::figure ontime 4e-7 view extracted corner $c] [usrail::figure ontime [expr {$t * 1e-9}] view behavioural corner $c]
+        }
+    }
+    foreach {view c} $drop {
+        set figs [lmap f $figs {expr {[dict get $f view] eq $view && ($c eq "*" || [dict get $f corner] eq $c) ? [continue] : $f}}]
+    }
+    return [usrail::report::judge_cell $spec demo $figs]
+}
+
+proc edge_beh_status {judged} {
+    set out {}
+    dict for {key j} $judged { lappend out $key [dict get $j status] }
+    return $out
+}
+
+test edges-beh-rows-past {behavioural lines just past: 500.5 nA on <= 500 at one corner, 299.7 ns on >= 300 at one: each fails, naming it; the extracted lines pass} -body {
+    set j [edge_beh_figs {ss85 {nA 500.5} ff85 {nA 499}} {ss85 299.7}]
+    # (the extracted leakage there is 140 and 125 nA: the match, far off, is not looked at)
+    list [lrange [edge_beh_status $j] 0 7] [dict get $j {leak behavioural} why] [dict get $j {ontime behavioural} why]
+} -result {{{leak extracted} PASS {leak behavioural} FAIL {ontime extracted} PASS {ontime behavioural} FAIL} {worst 500.5 nA at ss85/behavioural misses <=500 nA} {worst 299.7 ns at ss85/behavioural misses >=300 ns}}
+
+test edges-beh-rows-inside {behavioural lines just inside and at the limit: 499.5 and 500 nA, 300.3 and 300 ns: every line passes} -body {
+    lrange [edge_beh_status [edge_beh_figs {ss85 {nA 499.5} ff85 {nA 500}} {ss85 300.3 ssm40 300}]] 0 7
+} -result {{leak extracted} PASS {leak behavioural} PASS {ontime extracted} PASS {ontime behavioural} PASS}
+
+test edges-beh-missing {a behavioural figure left out at one corner fails its line and the match, naming the corner; the whole view left out is UNMET, the match too} -body {
+    set one [edge_beh_figs {} {} {behavioural ss85}]
+    set all [edge_beh_figs {} {} {behavioural *}]
+    list [dict get $one {leak behavioural} status] [dict get $one {leak behavioural} why] \
+        [dict get $one {match -} status] [dict get $one {match -} why] [dict get $one {ontime behavioural} status] \
+        [dict get $all {leak behavioural} status] [dict get $all {match -} status] [dict get $all {leak extracted} status]
+} -result {FAIL {no figure at ss85} FAIL {no figure at ss85} FAIL UNMET UNMET PASS}
+
+test edges-beh-match-one-past {the match at 5 % at fourteen corners and 10.01 % at one, the behavioural figure above or below the extracted: fails, naming that corner} -body {
+    set out {}
+    foreach factor {1.1001 0.8999} {
+        set j [edge_beh_figs [list ss85 $factor]]
+        set m [dict get $j {match -}]
+        set pcts [lsort -unique [lmap f [dict get $m figs] {format %.2f [dict get $f value]}]]
+        lappend out $factor [dict get $m status] [dict get $m why] $pcts [dict get $j {leak behavioural} status]
+    }
+    set out
+} -result {1.1001 FAIL {worst 10.01 % at ss85/- misses <=10 %} {10.01 5.00} PASS 0.8999 FAIL {worst 10.01 % at ss85/- misses <=10 %} {10.01 5.00} PASS}
+
+test edges-beh-match-one-inside {the match at 9.99 % and at exactly 10 % at one corner, above or below, 5 % at the rest: passes} -body {
+    lmap factor {1.0999 0.9001 1.1 0.9} { dict get [edge_beh_figs [list ss85 $factor]] {match -} status }
+} -result {PASS PASS PASS PASS}

@@ -13,7 +13,7 @@ test mutate-all {every listed break is caught by the tests, and the unbroken cop
     set caught [llength [lmap l $lines {expr {[regexp {^\S+\s+caught by } $l] ? 1 : [continue]}}]]
     if {$code} { puts $out }
     list $code $missed $caught [lindex $lines end]
-} -result {0 {} 18 {19 passed, 0 failed}}
+} -result {0 {} 21 {22 passed, 0 failed}}
 
 test mutate-refuses-stale-break {a break whose text is no longer in the code is an error of the list, never a silent pass} -body {
     set dir [scratch mutate_list]

@@ -69,6 +69,21 @@ test ngspice-gmin-3 {each stepping warning is recovered, never a problem by itse
     }
 } -result {{1 0} {1 0} {1 0} {1 0} {1 0} {1 0} {0 1} {0 1} {0 1}}
 
+# The behavioural view's leakage run (real output) with a parameter of its .model card
+# misspelt (cdett for cdet): ngspice warns, runs on the parameter's default and gives its
+# figure.
+test ngspice-unrecognized-1 {an unrecognized model parameter is a problem of the run, though the figure came out} -body {
+    set r [usrail::ngspice::parse [case_text ngspice beh_unrecognized.out] i_supply]
+    list [dict get $r problems] [dict exists $r figures i_supply] \
+        [usrail::ngspice::is_problem {unrecognized parameter (cdett) - ignored}] \
+        [usrail::ngspice::is_problem {Warning: singular matrix:  check node xdut.vg}]
+} -result {{{unrecognized parameter (cdett) - ignored}} 1 1 0}
+
+test ngspice-unrecognized-2 {in a Monte Carlo run's head too} -body {
+    set out "unrecognized parameter (xyz) - ignored\nusrail_run = 1\ni_supply = 1e-9\n"
+    dict get [usrail::ngspice::parse_mc $out i_supply 1] problems
+} -result {{unrecognized parameter (xyz) - ignored}}
+
 test ngspice-render-1 {a bench template is fed the spec's conditions, a row's override wins} -body {
     set spec [usrail::spec::load]
     set c [usrail::spec::row_conditions $spec [dict get $spec rows rclamp_mim rail_peak_v_10pf]]

@@ -226,3 +226,28 @@ test report-lower-bound-2 {a lower bound over a >= limit passes: the true figure
     set row [dict create kind binding limit {>= 2} unit A]
     dict get [usrail::report::judge $row [list [usrail::figure i 3 corner c1 note {lower bound: every amplitude passed}]] {c1}] status
 } -result PASS
+
+# ---- drift: a behavioural figure whose calibration no longer holds fails its line
+
+test report-drift-1 {a drifted figure fails its line with one reason naming the corners, over a passing figure, a stale one, and on a stretch row in lower case} -body {
+    set row [dict create kind binding limit {<= 500} brief {<= 500} unit nA]
+    set cause "were fitted on another transistor view (netlist, layout or parameters changed since the calibration): rerun 'usrail calibrate x'"
+    set ok [usrail::figure leak 1e-7 view behavioural corner tt27]
+    set drifted [dict merge [usrail::figure leak 1e-7 view behavioural corner ss85] [list drift $cause]]
+    set old [dict merge [usrail::figure leak 1e-7 view behavioural corner ff85] [list stale netlist drift $cause]]
+    set a [usrail::report::judge $row [list $ok $drifted] {tt27 ss85}]
+    set b [usrail::report::judge $row [list $ok] {tt27 ff85} [list $old]]
+    set c [usrail::report::judge [dict set row kind stretch] [list $ok $drifted] {tt27 ss85}]
+    set d [usrail::report::judge [dict set row kind binding] [list $ok] {tt27}]
+    list [dict get $a status] [dict get $a why] [expr {[dict get $a drift] eq [dict get $a why]}] \
+        [dict get $b status] [string match "behavioural parameters of ff85 were fitted on*" [dict get $b why]] \
+        [dict get $c status] [dict get $d status] [dict get $d drift]
+} -result {FAIL {behavioural parameters of ss85 were fitted on another transistor view (netlist, layout or parameters changed since the calibration): rerun 'usrail calibrate x'} 1 FAIL 1 fail PASS {}}
+
+test report-drift-2 {corners that drifted for the same cause share one clause; another cause gets its own} -body {
+    set row [dict create kind binding limit {<= 10} brief {<= 10} unit %]
+    set figs [lmap {c cause} {tt27 {were A} ss85 {were A} ff85 {were B}} {
+        dict merge [usrail::figure m 1 view behavioural corner $c] [list drift $cause]
+    }]
+    dict get [usrail::report::judge $row $figs {tt27 ss85 ff85}] why
+} -result {behavioural parameters of ss85, tt27 were A; behavioural parameters of ff85 were B}

@@ -94,15 +94,13 @@ test signoff-figures {every row of every variant that has a bench got a figure a
         dict for {key j} $judged {
             set row [usrail::spec::row $spec $cell [lindex $key 0]]
             if {[dict get $row bench] eq "none"} { continue }
-            # the behavioural view is issue 11's: its calculations have nothing yet
-            if {[dict exists $row calc] && [string match *behavioural* [dict get $row calc]]} { continue }
             if {[dict get $j status] eq "UNMET" || [llength [dict get $j missing]]} { lappend gaps "$cell $key" }
         }
     }
     set gaps
 } -result {}
 
-test signoff-binding {every binding row of every variant passes but the behavioural match (issue 11)} -body {
+test signoff-binding {every binding row of every variant passes, the behavioural match among them (issue 11)} -body {
     set spec [usrail::spec::load]
     set out {}
     foreach cell $::signoff_cells {
@@ -113,7 +111,7 @@ test signoff-binding {every binding row of every variant passes but the behaviou
         }
     }
     set out
-} -result {{rclamp_mim beh_match_leak} {rclamp_mim beh_match_vpeak} {rclamp_mos beh_match_leak} {rclamp_mos beh_match_vpeak} {rclamp_mom beh_match_leak} {rclamp_mom beh_match_vpeak}}
+} -result {}
 
 test signoff-area {the area figures are the layout's bounding box and the detector's, non-zero, the detector inside the cell} -body {
     lmap cell $::signoff_cells {
@@ -158,9 +156,10 @@ test signoff-datasheet-missing {a folder whose figures are not all there: the pa
 } -result {1 {usrail: datasheet: no fresh figure of leak_standby for rclamp_mos (extracted): run 'usrail signoff rclamp_mos' first}}
 
 # The corner pairs the tool used, held against the spec: every run folder loads the
-# FET section, R/C files and temperature of its corner, and every extracted run the
-# extraction of its corner's style.
-test signoff-pairs {each run used its corner's FET section, R/C set, temperature and extraction style} -body {
+# FET section, R/C files and temperature of its corner, every extracted run the
+# extraction of its corner's style, and every behavioural run its cell's parameter file
+# of that corner.
+test signoff-pairs {each run used its corner's FET section, R/C set, temperature, extraction style and behavioural parameters} -body {
     set spec [usrail::spec::load]
     set rcfiles {tt {res_nom cap_nom} ll {res_low cap_low} hh {res_high cap_high} hl {res_high cap_low} lh {res_low cap_high}}
     set bad {}
@@ -180,6 +179,10 @@ test signoff-pairs {each run used its corner's FET section, R/C set, temperature
             && [regexp "parameters_$res\\.spice" $lib] && [regexp "parameters_$cap\\.spice" $lib]}]
         if {[string match */extracted/* $dir]} {
             set ok [expr {$ok && [regexp "/pex/[dict get $c rcx]/(rclamp_\\w+)\\.pex\\.spice" $s -> pc]
+                && [string match "*/$pc/*" $dir]}]
+        }
+        if {[string match */behavioural/* $dir]} {
+            set ok [expr {$ok && [regexp "/veriloga/params/(rclamp_\\w+)/$cname\\.spice" $s -> pc]
                 && [string match "*/$pc/*" $dir]}]
         }
         if {!$ok} { lappend bad $dir }
@@ -202,7 +205,7 @@ test signoff-tempco {each run's detector resistor carries its corner's temperatu
     list [expr {$n >= 18}] $bad
 } -result {1 {}}
 
-test signoff-mismatch {every mismatch corner of every row has its runs, in both views, and they differ} -body {
+test signoff-mismatch {every mismatch corner of every row has its runs, in both transistor views, and they differ} -body {
     set spec [usrail::spec::load]
     set runs [lindex [concat [lrange $::signoff_args end end] [dict get $spec montecarlo runs]] 0]
     set bad {}
@@ -211,7 +214,7 @@ test signoff-mismatch {every mismatch corner of every row has its runs, in both 
         dict for {id row} [usrail::spec::rows_of_cell $spec $cell] {
             if {![dict exists $row mismatch]} { continue }
             foreach view [dict get $row views] {
-                foreach c [dict get $row mismatch] {
+                foreach c [usrail::spec::mismatch_corners $row $view] {
                     if {[llength $::signoff_args] && $c ni [dict get $spec cornersets ci]} { continue }
                     set mine [lmap f [usrail::report::where [usrail::report::where [usrail::report::where $figs row $id] view $view] corner $c] {
                         expr {[dict get $f mc] ne "" ? [dict get $f value] : [continue]}
@@ -324,7 +327,8 @@ test mc-repeat-1 {mismatch runs repeat bit for bit, differ from each other, and 
 test signoff-inputs {every figure of every variant's sign-off records the inputs of its kind, and check finds each fresh} -body {
     set spec [usrail::spec::load]
     set kinds $usrail::inputs::kinds
-    set tools {sim ngspice layout magic drc magic lvs {magic netgen} guardring klayout wire {} momcap magic faults {magic netgen klayout ngspice}}
+    set tools {sim ngspice sim_behavioural {ngspice openvaf} layout magic drc magic lvs {magic netgen} guardring klayout wire {}
+        momcap magic faults {magic netgen klayout ngspice}}
     set bad {}
     set n 0
     foreach cell $::signoff_cells {
@@ -335,7 +339,7 @@ test signoff-inputs {every figure of every variant's sign-off records the inputs
             set row [usrail::spec::row $spec $cell [dict get $f row]]
             set kind [expr {[usrail::spec::is_sim_row $row] ? "sim_[dict get $f view]" : [dict get $row bench]}]
             set want [dict get $kinds $kind]
-            foreach t [dict get $tools [lindex [split $kind _] 0]] { lappend want tool:$t }
+            foreach t [dict get $tools [expr {[dict exists $tools $kind] ? $kind : [lindex [split $kind _] 0]}]] { lappend want tool:$t }
             if {[lsort [dict keys [dict get $f inputs]]] ne [lsort -unique [concat $want [expr {[dict get $f mc] ne "" ? "seed" : ""}]]]} {
                 lappend bad "$cell [dict get $f row] $kind: [dict keys [dict get $f inputs]]"
             }

@@ -2,7 +2,7 @@
 
 # the clamp's rows, every variant alike
 set ::clamp_rows [lsort {leak_standby rail_peak_v rail_peak_v_10pf powerup_peak_i on_time_ss area_total
-    wire_r_vdd wire_r_vss beh_match_leak beh_match_vpeak drc_clean lvs_match guard_ring pex_meets faults_missed
+    wire_r_vdd wire_r_vss beh_match_leak beh_match_vpeak beh_match_powerup beh_match_ontime drc_clean lvs_match guard_ring pex_meets faults_missed
     release_i brownout_t glitch_i glitch_on_t ramp_fast_t pulse_max_i b_cap_vss b_cap_margin
     detector_c detector_c_low detector_leak detector_area}]
 set ::mom_rows {mom_c_eq1 mom_c_eq2 mom_c_term mom_eq1_err mom_eq2_err mom_c_vx mom_c_design_err}
@@ -28,19 +28,29 @@ test spec-project-2 {the brief's limits are in force, unit by unit, for every cl
 
 test spec-project-4 {the calculated rows are declared as calculations: pex_meets, the behavioural match, the MOM's} -body {
     set spec [usrail::spec::load]
-    lmap id {pex_meets beh_match_leak beh_match_vpeak mom_eq1_err mom_eq2_err mom_c_design_err} {
+    lmap id {pex_meets beh_match_leak beh_match_vpeak beh_match_powerup beh_match_ontime mom_eq1_err mom_eq2_err mom_c_design_err} {
         dict get [usrail::spec::row $spec rclamp_mom $id] calc
     }
-} -result {{all_pass extracted} {rel_diff leak_standby/behavioural leak_standby/extracted} {rel_diff rail_peak_v/behavioural rail_peak_v/extracted} {rel_diff mom_c_eq1 mom_c_term} {rel_diff mom_c_eq2 mom_c_term} {rel_diff mom_c_vx param:detector_c}}
+} -result {{all_pass extracted} {rel_diff leak_standby/behavioural leak_standby/extracted} {rel_diff rail_peak_v/behavioural rail_peak_v/extracted} {rel_diff powerup_peak_i/behavioural powerup_peak_i/extracted} {rel_diff on_time_ss/behavioural on_time_ss/extracted} {rel_diff mom_c_eq1 mom_c_term} {rel_diff mom_c_eq2 mom_c_term} {rel_diff mom_c_vx param:detector_c}}
+
+test spec-project-5 {the behavioural matches: two binding rows, two stretch rows aiming at the same 10 %, each comparing a row the behavioural view runs} -body {
+    set spec [usrail::spec::load]
+    lmap id {beh_match_leak beh_match_vpeak beh_match_powerup beh_match_ontime} {
+        set r [usrail::spec::row $spec rclamp_mim $id]
+        set from [lindex [split [lindex [dict get $r calc] 1] /] 0]
+        list [dict get $r kind] [dict get $r limit] [expr {"behavioural" in [dict get [usrail::spec::row $spec rclamp_mim $from] views]}]
+    }
+} -result {{binding {<= 10} 1} {binding {<= 10} 1} {stretch {<= 10} 1} {stretch {<= 10} 1}}
 
 test spec-project-3 {the project is not released yet} -body {
     dict get [usrail::spec::load] released
 } -result 0
 
-test spec-plan-1 {bench plan: the on-time bench runs only at ss, both views, mismatch at ss85} -body {
+test spec-plan-1 {bench plan: the on-time bench runs only at ss, every view, mismatch at ss85 in the transistor views only} -body {
     set p [dict get [usrail::spec::bench_plan [usrail::spec::load] rclamp_mos] bench_on_time]
-    list [dict get $p corners] [dict get $p views] [dict get $p feeds] [dict get $p mismatch]
-} -result {{ssm40 ss27 ss85} {extracted schematic} {on_time_ss t_on} ss85}
+    list [dict get $p corners] [dict get $p views] [dict get $p feeds] [dict get $p mismatch] \
+        [lmap v [dict get $p views] {usrail::spec::mismatch_corners $p $v}]
+} -result {{ssm40 ss27 ss85} {behavioural extracted schematic} {on_time_ss t_on} ss85 {{} ss85 ss85}}
 
 test spec-plan-2 {a row that changes a condition gets its own run of the shared bench} -body {
     set plan [usrail::spec::bench_plan [usrail::spec::load] rclamp_mom]
@@ -58,7 +68,7 @@ test spec-corners-1 {15 corners: tt ff ss sf fs at -40, 27 and 85 C, each paired
     set got
 } -result {tt-40:tt/nom tt27:tt/nom tt85:tt/nom ff-40:hh/hrhc ff27:hh/hrhc ff85:hh/hrhc ss-40:ll/hrlc ss27:ll/hrlc ss85:ll/hrlc sf-40:hh/hrhc sf27:hh/hrhc sf85:hh/hrhc fs-40:ll/hrlc fs27:ll/hrlc fs85:ll/hrlc}
 
-test spec-corners-2 {the binding clamp rows run at all 15 corners in both views; CI's set holds each row's worst corner} -body {
+test spec-corners-2 {the binding clamp rows run at all 15 corners in the three views; CI's set holds each row's worst corner} -body {
     set spec [usrail::spec::load]
     set out {}
     foreach id {leak_standby rail_peak_v powerup_peak_i} {
@@ -66,7 +76,7 @@ test spec-corners-2 {the binding clamp rows run at all 15 corners in both views;
         lappend out [llength [dict get $r corners]] [dict get $r views]
     }
     list $out [dict get $spec cornersets ci] [dict get $spec montecarlo runs]
-} -result {{15 {schematic extracted} 15 {schematic extracted} 15 {schematic extracted}} {tt27 ff85 ss85 ssm40 sf85 fs85} 40}
+} -result {{15 {schematic extracted behavioural} 15 {schematic extracted behavioural} 15 {schematic extracted behavioural}} {tt27 ff85 ss85 ssm40 sf85 fs85} 40}
 
 test spec-conditions-1 {the bench conditions are the brief's: 1.2 V, 1 A in 10 ns with 150 ns decay, no rail capacitance, 1 us ramp, 10 ns step} -body {
     set c [dict get [usrail::spec::load] conditions]

@@ -4,15 +4,14 @@
 #   check ROWS ARG ...   refuses arguments that name no row of the cell (an error)
 #   rows ARG ...         the rows of the cell it reads by name ({} when it reads a view)
 #   derive CTX ARG ...   CTX {lines JUDGED params PARAMS}; returns {figures F expected
-#                        CORNERS stale REASON why REASON}: figures in the row's unit,
-#                        the corners it must have a figure at, why its inputs are stale
-#                        ("" when fresh) and why it fails ("" to let the limit say)
+#                        CORNERS stale REASON why REASON drift REASON}: figures in the
+#                        row's unit, the corners it must have a figure at, why its inputs
+#                        are stale ("" when fresh), why it fails ("" to let the limit say),
+#                        and the drift of a line it reads from its calibration ("" when
+#                        none: the row then fails with that line's reason)
 # A new kind of calculation is a new namespace here, not a branch in the report.
 
-namespace eval usrail::calc {
-    # views a calculation may name: the simulated views, and the behavioural model's
-    variable views {schematic extracted behavioural}
-}
+namespace eval usrail::calc {}
 
 proc usrail::calc::known {} {
     return [lsort [lmap ns [namespace children ::usrail::calc] {namespace tail $ns}]]
@@ -32,7 +31,7 @@ proc usrail::calc::rows {calc} {
 
 proc usrail::calc::derive {calc ctx} {
     set args [lassign $calc name]
-    return [dict merge {figures {} expected {} stale "" why ""} [${name}::derive $ctx {*}$args]]
+    return [dict merge {figures {} expected {} stale "" why "" drift ""} [${name}::derive $ctx {*}$args]]
 }
 
 # The judged lines of one view of the cell's binding rows, corner and mismatch lines
@@ -55,8 +54,8 @@ proc usrail::calc::stale_rows {lines} {
 namespace eval usrail::calc::all_pass {}
 
 proc usrail::calc::all_pass::check {rows view args} {
-    if {[llength $args] || $view ni $usrail::calc::views} {
-        error "expected 'all_pass VIEW' with VIEW one of: $usrail::calc::views"
+    if {[llength $args] || $view ni $usrail::spec::views} {
+        error "expected 'all_pass VIEW' with VIEW one of: $usrail::spec::views"
     }
 }
 
@@ -99,7 +98,7 @@ proc usrail::calc::rel_diff::check {rows a b args} {
         set sim [usrail::spec::is_sim_row $row]
         if {$sim && $view eq ""} { error "$id is simulated: name its view, $id/VIEW" }
         if {!$sim && $view ne ""} { error "$id has no views (bench [dict get $row bench])" }
-        if {$sim && $view ni [concat [dict get $row views] behavioural]} {
+        if {$sim && $view ni [dict get $row views]} {
             error "row $id has no view '$view' (its views: [dict get $row views])"
         }
     }
@@ -111,28 +110,31 @@ proc usrail::calc::rel_diff::rows {a b} {
     }]]
 }
 
-# The corner figures of one operand: {CORNER VALUE ...}; stale: the operand's stale rows.
+# The corner figures of one operand: {CORNER VALUE ...}; stale: the operand's stale rows;
+# drift: its line's drift from its calibration ("" when none).
 proc usrail::calc::rel_diff::operand {ctx op} {
     if {[string match param:* $op]} {
         set name [string range $op 6 end]
         if {![dict exists $ctx params $name]} { error "no cell parameter '$name'" }
-        return [dict create param [dict get $ctx params $name] values {} stale ""]
+        return [dict create param [dict get $ctx params $name] values {} stale "" drift ""]
     }
     lassign [split $op /] id view
     if {$view eq ""} { set view - }
     set key [list $id $view]
-    if {![dict exists $ctx lines $key]} { return [dict create values {} stale ""] }
+    if {![dict exists $ctx lines $key]} { return [dict create values {} stale "" drift ""] }
     set j [dict get $ctx lines $key]
     set values {}
     foreach f [dict get $j figs] { dict set values [dict get $f corner] [dict get $f value] }
     set stale [expr {[llength [dict get $j stale]] ? $op : ""}]
-    return [dict create values $values stale $stale]
+    set drift [expr {[dict exists $j drift] ? [dict get $j drift] : ""}]
+    return [dict create values $values stale $stale drift $drift]
 }
 
 proc usrail::calc::rel_diff::derive {ctx a b} {
     set A [operand $ctx $a]
     set B [operand $ctx $b]
     set stale [join [lmap o [list $A $B] {expr {[dict get $o stale] eq "" ? [continue] : [dict get $o stale]}}] {, }]
+    set drift [join [lsort -unique [lmap o [list $A $B] {expr {[dict get $o drift] eq "" ? [continue] : [dict get $o drift]}}]] "; "]
     set ref [expr {[dict exists $B param] ? [dict get $A values] : [dict get $B values]}]
     set figures {}
     dict for {corner -} $ref {
@@ -143,5 +145,5 @@ proc usrail::calc::rel_diff::derive {ctx a b} {
         lappend figures [usrail::figure - [expr {100.0 * abs($av - $bv) / abs(double($bv))}] corner $corner]
     }
     return [dict create figures $figures expected [dict keys $ref] \
-        stale [expr {$stale eq "" ? "" : "figures of $stale"}]]
+        stale [expr {$stale eq "" ? "" : "figures of $stale"}] drift $drift]
 }

@@ -2,7 +2,7 @@
 # and fails, with a one-line reason, when its check misses.
 
 namespace eval usrail::flow {
-    variable commands {sim layout drc lvs guardring pex wire momcap faults sweep check signoff datasheet}
+    variable commands {sim layout drc lvs guardring pex wire momcap faults sweep check signoff datasheet calibrate}
     # the spec row each layout check feeds
     variable check_rows {drc drc_clean lvs lvs_match guardring guard_ring}
 }
@@ -21,6 +21,7 @@ proc usrail::flow::dispatch {command argv} {
         return [cmd_check $spec $cells [usrail::spec::select_corners $spec [dict get $opts corners]]]
     }
     if {$command eq "datasheet"} { return [usrail::datasheet::command $spec $argv] }
+    if {$command eq "calibrate"} { return [usrail::calibrate::command $spec $argv] }
     if {![llength $argv] || [string match --* [lindex $argv 0]]} {
         usrail::fail "$command needs a cell (known: [join [usrail::cell::known] {, }])"
     }
@@ -69,7 +70,8 @@ proc usrail::flow::layout_dir {cell {fault none}} {
 # ---- simulation ------------------------------------------------------------------------
 
 # Jobs for one view of a cell under base (a build folder): corner runs, and Monte Carlo
-# runs where rows ask for mismatch. netlist_of is a command prefix called with a corner.
+# runs where rows ask for mismatch (in the views that have it). netlist_of is a command
+# prefix called with a corner's name and its dict (same, extracted, behavioural).
 proc usrail::flow::sim_jobs {spec info view base netlist_of selection mc_runs} {
     set cell [dict get $info name]
     set jobs {}
@@ -80,16 +82,16 @@ proc usrail::flow::sim_jobs {spec info view base netlist_of selection mc_runs} {
         set bench_print [usrail::inputs::bench $cell [dict get $plan bench] [dict get $plan conditions]]
         foreach c [usrail::spec::pick [dict get $plan corners] $selection] {
             set corner [usrail::spec::corner $spec $c]
-            set netlist [{*}$netlist_of $corner]
+            set netlist [{*}$netlist_of $c $corner]
             set job [usrail::ngspice::prepare [file join $base sim $view $key $c] {*}$args \
                 $c $corner $netlist [dict get $plan feeds]]
             lappend jobs [dict merge $job [dict create inputs \
                 [sim_inputs $info $view $corner $netlist $bench_print 0]]]
         }
         if {!$mc_runs} { continue }
-        foreach c [usrail::spec::pick [dict get $plan mismatch] $selection] {
+        foreach c [usrail::spec::pick [usrail::spec::mismatch_corners $plan $view] $selection] {
             set corner [usrail::spec::corner $spec $c]
-            set netlist [{*}$netlist_of $corner]
+            set netlist [{*}$netlist_of $c $corner]
             foreach mc [mc_chunks $mc_runs [dict get $spec montecarlo seed]] {
                 set job [usrail::ngspice::prepare \
                     [file join $base mc $view $key $c part[dict get $mc part]] {*}$args \
@@ -104,12 +106,18 @@ proc usrail::flow::sim_jobs {spec info view base netlist_of selection mc_runs} {
 }
 
 # What a simulation run reads: the cell's parameters, its netlist (for the extracted view
-# the RC extraction, with what that extraction's GDS was built from), the bench, the
-# corner, and ngspice's version.
+# the RC extraction, with what that extraction's GDS was built from; for the behavioural
+# view the corner's parameter file and the model source, with OpenVAF's version), the
+# bench, the corner, and ngspice's version.
 proc usrail::flow::sim_inputs {info view corner netlist bench_print mm} {
     if {$view eq "extracted"} {
         set in [usrail::inputs::of_pex [dict get $info name] [dict get $corner rcx]]
         dict set in netlist [usrail::inputs::file_print $netlist]
+    } elseif {$view eq "behavioural"} {
+        set in [dict merge [dict create params [usrail::inputs::params $info] \
+            netlist [usrail::inputs::file_print $netlist] \
+            model [usrail::inputs::file_print [usrail::beh::source [dict get $info name]]]] \
+            [usrail::inputs::tools openvaf]]
     } else {
         set in [dict create params [usrail::inputs::params $info] \
             netlist [usrail::inputs::fingerprint [usrail::read_text $netlist]]]
@@ -141,9 +149,18 @@ proc usrail::flow::mc_chunks {runs seed} {
     return $out
 }
 
-# A netlist that is the same at every corner (netlist_of for the schematic view).
-proc usrail::flow::same {path corner} {
+# netlist_of of each view: a netlist that is the same at every corner (the schematic);
+# the RC extraction of the corner's style; the corner's behavioural parameter file.
+proc usrail::flow::same {path corner_name corner} {
     return $path
+}
+
+proc usrail::flow::extracted {info corner_name corner} {
+    return [usrail::cell::extracted_netlist $info $corner]
+}
+
+proc usrail::flow::behavioural {info corner_name corner} {
+    return [usrail::beh::netlist $info $corner_name]
 }
 
 # Runs the jobs and writes each run's figures; returns the failures, one line each.
@@ -210,12 +227,16 @@ proc usrail::flow::collect_sims {jobs codes} {
 proc usrail::flow::cmd_sim {spec info opts} {
     set cell [dict get $info name]
     set view [dict get $opts view]
-    if {$view ni {schematic extracted}} {
-        usrail::fail "unknown view '$view' (known: schematic, extracted)"
+    if {$view ni $usrail::spec::views} {
+        usrail::fail "unknown view '$view' (known: [join $usrail::spec::views {, }])"
     }
-    # the schematic is one netlist for every corner; the extracted view has one per style
-    set netlist_of [expr {$view eq "schematic" ? [list same [usrail::cell::schematic $info]]
-        : [list usrail::cell::extracted_netlist $info]}]
+    # the schematic is one netlist for every corner; the extracted view has one per
+    # style, the behavioural view one parameter file per corner
+    switch $view {
+        schematic   { set netlist_of [list same [usrail::cell::schematic $info]] }
+        extracted   { set netlist_of [list extracted $info] }
+        behavioural { set netlist_of [list behavioural $info] }
+    }
     set jobs [sim_jobs $spec $info $view [usrail::build_dir $cell] $netlist_of \
         [dict get $opts corners] [dict get $opts mc-runs]]
     if {![llength $jobs]} { usrail::fail "no bench of $cell runs on view $view at those corners" }
@@ -499,6 +520,7 @@ proc usrail::flow::cmd_signoff {spec info opts} {
     usrail::profile::step pex { cmd_pex $spec $info $opts }
     if {[dict size [dict get $info wires]]} { usrail::profile::step wire { cmd_wire $spec $info $opts } }
     usrail::profile::step "sim extracted" { cmd_sim $spec $info [dict merge $opts {view extracted}] }
+    usrail::profile::step "sim behavioural" { cmd_sim $spec $info [dict merge $opts {view behavioural}] }
     usrail::profile::step faults { cmd_faults $spec $info $opts }
     usrail::say ""
     set code [cmd_check $spec [list $cell] [dict get $opts corners]]

@@ -4,7 +4,9 @@
 # they are now; a figure whose inputs moved is stale, and is never judged.
 #
 #   params      the cell's parameters (cells/CELL/cell.tcl, after overrides)
-#   netlist     the netlist the run read: the rendered schematic, or the RC extraction
+#   netlist     the netlist the run read: the rendered schematic, the RC extraction, or
+#               the behavioural view's parameter file of the corner
+#   model       the behavioural model's Verilog-A source (cells/FOLDER/veriloga/FOLDER.va)
 #   layout_src  the cell's layout script and the shared layout library (lib/layout)
 #   gds         the GDS the step built or checked (build/CELL/layout/CELL.gds)
 #   bench       the bench as rendered from its template and the spec's conditions
@@ -14,7 +16,7 @@
 #   catchers    the run plans of the rows that catch simulated faults
 #   rules       the named rule numbers a check reads (the ring check's LU distance)
 #   tech        the Magic tech file whose coupling figures the MOM estimates read
-#   tool:NAME   the version of a tool that ran (ngspice, magic, netgen, klayout)
+#   tool:NAME   the version of a tool that ran (ngspice, magic, netgen, klayout, openvaf)
 
 namespace eval usrail::inputs {
     variable versions {}
@@ -22,6 +24,7 @@ namespace eval usrail::inputs {
     variable kinds {
         sim_schematic {params netlist bench corner}
         sim_extracted {params netlist layout_src gds bench corner}
+        sim_behavioural {params netlist model bench corner}
         layout        {params layout_src gds}
         drc           {params layout_src gds}
         lvs           {params layout_src gds netlist}
@@ -67,6 +70,15 @@ proc usrail::inputs::gds {cell} {
 
 proc usrail::inputs::schematic {info} {
     return [fingerprint [usrail::cell::schematic_text $info]]
+}
+
+# Everything the transistor view of a cell at a corner is made from, for the behavioural
+# view's calibration (fitted_on): the schematic, the layout sources, the parameters, the
+# corner and its model text, and Magic's version. Not the extracted netlist itself: Magic's
+# RC extraction comes out with other node numbers from one run to the next.
+proc usrail::inputs::transistor_print {info corner} {
+    return [fingerprint [list [usrail::cell::schematic_text $info sim] \
+        [layout_src [dict get $info name]] [params $info] [corner $corner 0] [version magic]]]
 }
 
 proc usrail::inputs::bench {cell bench conditions} {
@@ -122,6 +134,12 @@ proc usrail::inputs::version {tool} {
             catch {exec [usrail::guardring::python] -c {import klayout; print(klayout.__version__)} 2>@1} out
             regexp {^\s*([0-9][0-9.]*)} $out -> v
         }
+        openvaf {
+            # OpenVAF-reloaded prints "OpenVAF-reloaded unknown": its whole first line
+            if {![catch {exec openvaf --version 2>@1} out] && [string trim $out] ne ""} {
+                set v [string trim [lindex [split [string trim $out] \n] 0]]
+            }
+        }
     }
     dict set versions $tool $v
     return $v
@@ -168,6 +186,7 @@ proc usrail::inputs::work_out {name ctx} {
         catchers   { return [catchers $spec $info] }
         rules      { return [rules] }
         tech       { return [tech] }
+        model      { return [file_print [usrail::beh::source $cell]] }
     }
     set row [dict get $spec rows $cell [dict get $ctx row]]
     switch $name {
@@ -178,6 +197,9 @@ proc usrail::inputs::work_out {name ctx} {
             if {[dict get $ctx view] eq "extracted"} {
                 set rcx [dict get [usrail::spec::corner $spec [dict get $ctx corner]] rcx]
                 return [file_print [usrail::cell::pex_netlist $cell $rcx]]
+            }
+            if {[dict get $ctx view] eq "behavioural"} {
+                return [file_print [usrail::beh::param_file $cell [dict get $ctx corner]]]
             }
             return [schematic $info]
         }

@@ -6,15 +6,16 @@ namespace eval usrail {
     variable libdir [file join $root lib usrail]
 }
 
-foreach part {util kit spec calc corner cell jobs ngspice magic netgen guardring wire momcap inputs report faults profile flow datasheet} {
+foreach part {util kit spec calc corner cell jobs ngspice magic netgen guardring wire momcap inputs beh calibrate report faults profile flow datasheet} {
     source [file join $usrail::libdir $part.tcl]
 }
 
 namespace eval usrail {
     variable usage {usage: usrail COMMAND CELL [options]
-  sim CELL [--view schematic|extracted] [--corners LIST] [--mc-runs N]
+  sim CELL [--view schematic|extracted|behavioural] [--corners LIST] [--mc-runs N]
                        the cell's benches at each row's corners (or LIST: corner and
                        corner-set names), with mismatch runs where rows ask for them
+                       (none in the behavioural view: its model has no mismatch)
   layout CELL [--fault NAME]  build the layout (Magic Tcl), GDS and area; a planted
                        fault is built in its own folder, build/CELL/faults/NAME/layout
   drc CELL             Magic full-deck DRC on the flattened cell
@@ -32,6 +33,9 @@ namespace eval usrail {
   signoff CELL [--corners LIST] [--mc-runs N]   all of the above in order, ending with check
   datasheet FOLDER [--out FILE]   the page comparing a folder's detector variants, from
                        their figures (default cells/FOLDER/doc/datasheet.md)
+  calibrate FOLDER|CELL [--corners LIST] [--jobs N]  fit the behavioural view's parameters
+                       per corner from transistor sweeps of the extracted netlist; writes
+                       cells/FOLDER/veriloga/params/CELL/CORNER.spice
   cells: each variant of a folder (rclamp_mim, rclamp_mos, rclamp_mom) is a cell
   options: --jobs N (parallel runs, default: core count)
   runs go to build/CELL/..., or to $USRAIL_BUILD/CELL/... when that is set}

@@ -54,10 +54,15 @@ proc usrail::ngspice::mc_wrap {text runs seed} {
 }
 
 # Writes a run folder and returns its job dict. mc is {} or {runs R seed S first F part P}.
+# The behavioural view's compiled model is loaded by the run folder's .spiceinit, after
+# the kit's settings: its parameter file is then a DUT like any other, and every view
+# runs the same bench template.
 proc usrail::ngspice::prepare {dir cell bench conditions view corner_name corner netlist feeds {mc {}}} {
     usrail::fresh_dir $dir
     set spinit [usrail::read_text [usrail::kit::get spinit]]
-    usrail::write_text [file join $dir .spiceinit] "$spinit\nset num_threads=1\n"
+    set init "$spinit\nset num_threads=1\n"
+    if {$view eq "behavioural"} { append init "osdi [usrail::beh::osdi $cell]\n" }
+    usrail::write_text [file join $dir .spiceinit] $init
     set mm [expr {[llength $mc] > 0}]
     usrail::write_text [file join $dir corner.lib] [usrail::corner::model_section $corner $mm]
     usrail::write_text [file join $dir dut.spice] \
@@ -87,8 +92,12 @@ proc usrail::ngspice::is_recovered {line} {
     return [regexp -nocase {\m(gmin|source) step(ping)? failed\M|\mlast gmin step failed\M} $line]
 }
 
+# ngspice only warns on a model parameter it does not know ("unrecognized parameter
+# (cdett) - ignored") and runs on that parameter's default: a misspelled parameter of a
+# calibrated model would go unseen. It is a problem in every view.
 proc usrail::ngspice::is_problem {line} {
     if {[is_recovered $line]} { return 0 }
+    if {[regexp -nocase {\munrecognized parameter\M} $line]} { return 1 }
     return [regexp -nocase {^\s*error\M|\mfailed\M|fatal|aborted|interrupted|timestep too small|iteration limit} $line]
 }
 

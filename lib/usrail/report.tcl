@@ -90,11 +90,39 @@ proc usrail::report::show_limit {limit unit} {
 }
 
 # Status of one row (or one view of it) from its figures and the runs it expects.
-# Returns {status S worst FIG missing {...}}.
+# Returns {status S worst FIG missing {...} why REASON drift REASON}.
 # stale: figures of this line whose inputs moved since their run (each with its `stale`
 # reason); they are not judged, and any of them leaves the line UNMET.
+# A figure, fresh or stale, that carries `drift` (see freshness) comes from a view whose
+# calibration no longer holds: rerunning it would not mend it, so the line FAILs with
+# that reason, in `drift` too (a calculation that reads the line fails with it).
 proc usrail::report::judge {row figs expected {stale {}}} {
-    set j [judge_fresh $row $figs $expected]
+    set j [judge_stale $row [judge_fresh $row $figs $expected] $stale]
+    set drift [drift_why [concat $figs $stale]]
+    dict set j drift $drift
+    if {$drift ne ""} {
+        dict set j status [expr {[dict get $row kind] eq "stretch" ? "fail" : "FAIL"}]
+        dict set j why $drift
+    }
+    return $j
+}
+
+# One line for the drifted figures among figs ("" when none): the corners of each
+# cause, e.g. "behavioural parameters of tt27, ss85 were fitted on another transistor view
+# (...): rerun 'usrail calibrate rclamp'".
+proc usrail::report::drift_why {figs} {
+    set causes {}
+    foreach f $figs {
+        if {![dict exists $f drift]} { continue }
+        dict lappend causes [dict get $f drift] [dict get $f corner]
+    }
+    return [join [lmap {cause corners} $causes {
+        usrail::beh::drift_words [lsort -unique $corners] $cause
+    }] "; "]
+}
+
+# The line judged on its fresh figures, made UNMET (stale for a stretch row) by any stale one.
+proc usrail::report::judge_stale {row j stale} {
     if {![llength $stale]} { return $j }
     set what [lsort -unique [concat {*}[lmap f $stale {split [dict get $f stale] ,}]]]
     set where [lsort -unique [lmap f $stale {dict get $f corner}]]
@@ -168,9 +196,10 @@ proc usrail::report::judge_cell {spec cell figures {stale {}} {selection {}}} {
             set was [where $old view $view]
             dict set judged [list $id $view] [judged_line $row [where $here mc ""] \
                 [usrail::spec::pick [dict get $row corners] $selection] [where $was mc ""]]
-            if {[dict exists $row mismatch]} {
+            set mm [usrail::spec::mismatch_corners $row $view]
+            if {[llength $mm]} {
                 dict set judged [list $id "$view mm"] [judged_line $row [mc_runs $here] \
-                    [usrail::spec::pick [dict get $row mismatch] $selection] [mc_runs $was]]
+                    [usrail::spec::pick $mm $selection] [mc_runs $was]]
             }
         }
     }
@@ -179,7 +208,12 @@ proc usrail::report::judge_cell {spec cell figures {stale {}} {selection {}}} {
         if {[dict get $row bench] ne "calc"} { continue }
         set d [usrail::calc::derive [dict get $row calc] $ctx]
         set j [judged_line $row [lmap f [dict get $d figures] {dict set f row $id}] [dict get $d expected]]
-        if {[dict get $d stale] ne ""} {
+        # a line it reads drifted from its calibration: the calculation fails with it
+        if {[dict get $d drift] ne ""} {
+            dict set j status [expr {[dict get $row kind] eq "stretch" ? "fail" : "FAIL"}]
+            dict set j why [dict get $d drift]
+            dict set j drift [dict get $d drift]
+        } elseif {[dict get $d stale] ne ""} {
             dict set j status [expr {[dict get $row kind] eq "stretch" ? "stale" : "UNMET"}]
             dict set j why "stale [dict get $d stale]"
         } elseif {[string toupper [dict get $j status]] eq "FAIL" && [dict get $d why] ne ""} {
@@ -292,13 +326,25 @@ proc usrail::report::cell_table {spec cell judged figures {selection {}}} {
 
 # Splits a cell's figures into {fresh stale}: a stale figure's inputs (its netlist,
 # layout, parameters, bench, corner or tools) are no longer what its run read; it
-# carries the reason in `stale`.
+# carries the reason in `stale`. A behavioural figure, fresh or stale, whose corner's
+# parameters no longer hold for the transistor view and model they were fitted on and for
+# (usrail::beh::drift_cause) carries that cause in `drift`: a rerun would not mend it.
 proc usrail::report::freshness {spec cell figures} {
     usrail::inputs::forget
     set info [usrail::cell::load $cell]
     set fresh {}
     set stale {}
+    set causes {}
     foreach f $figures {
+        if {[dict get $f view] eq "behavioural"} {
+            set c [dict get $f corner]
+            if {![dict exists $causes $c]} {
+                dict set causes $c [expr {[dict exists $spec corners $c]
+                    ? [usrail::beh::drift_cause $info $c [dict get $spec corners $c]]
+                    : "cannot be checked: corner $c is not in the spec"}]
+            }
+            if {[dict get $causes $c] ne ""} { dict set f drift [dict get $causes $c] }
+        }
         set why [usrail::inputs::changed $spec $info $f]
         if {$why eq ""} { lappend fresh $f } else { lappend stale [dict merge $f [dict create stale $why]] }
     }

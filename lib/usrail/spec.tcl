@@ -11,7 +11,13 @@ namespace eval usrail::spec {
     # what measures a row besides a bench: a sign-off step, a calculation over other
     # rows' figures (lib/usrail/calc.tcl), or none yet
     variable steps   {layout drc lvs guardring pex faults wire momcap calc none}
-    variable views   {schematic extracted}
+    # the simulated views: the transistor netlist (schematic), its RC extraction
+    # (extracted), and the Verilog-A model with its parameters fitted per corner
+    # (behavioural, lib/usrail/beh.tcl)
+    variable views   {schematic extracted behavioural}
+    # the views mismatch runs are made in: the behavioural model has one set of
+    # parameters per corner and no mismatch
+    variable mismatch_views {schematic extracted}
     variable units   {V 1 mV 1e-3 A 1 mA 1e-3 uA 1e-6 nA 1e-9 pA 1e-12
                       s 1 us 1e-6 ns 1e-9 mm2 1 um2 1e-6 % 1 count 1 bool 1 Ohm 1 mOhm 1e-3
                       pF 1e-12 fF 1e-15}
@@ -371,6 +377,14 @@ proc usrail::spec::check_milestone {file state} {
 proc usrail::spec::is_sim_row {row} {
     variable steps
     return [expr {[dict get $row bench] ni $steps}]
+}
+
+# The corners where a row (or a bench plan) is judged on mismatch runs in view: none in a
+# view without mismatch.
+proc usrail::spec::mismatch_corners {item view} {
+    variable mismatch_views
+    if {$view ni $mismatch_views || ![dict exists $item mismatch]} { return {} }
+    return [dict get $item mismatch]
 }
 
 proc usrail::spec::unit_scale {unit} {

@@ -1,0 +1,21 @@
+* cal_iv -- calibration sweep: the discharge device's I-V, gate forced (DC)
+* usrail calibrates: discharge (kd, vtd, alpha, vdsat0, vdsat1, lambda, rwire)
+* VG is forced from the bench; VX is tied to VDD, so the chain stays in standby (A low,
+* B high: XP3 and XPF off) and the port current is the discharge device's, behind its
+* wiring, plus the standby leakage.
+.include setup.spice
+Xdut vdd 0 @cell@
+Vdd  vdd 0 dc 0
+Vxf  vdd xdut.vx dc 0
+Vgf  xdut.vg 0 dc 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vdd @cal_iv_vd@ vgf @cal_iv_vg@
+let i_port = -i(vdd) - i(vxf)
+wrdata cal_iv.txt i_port
+echo usrail calibration done: cal_iv
+.endc
+.end

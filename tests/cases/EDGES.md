@@ -21,11 +21,19 @@
 | calculated, missing figure | `calc-rel-diff-missing` (a corner of B absent in A: FAIL), `calc-rel-diff-none` (no A at all: UNMET) | `calc-rel-diff-1` |
 | calculated `==` (all_pass, pex_meets) | `calc-all-pass-2` (one mismatch line fails: 0), `calc-all-pass-3` (nothing measured: no figure) | `calc-all-pass-1`, `report-pex-2` |
 | catcher: the MOM's gate | `edges-catch-mom-past` (C(VX,VSS) 10.1 % over and under 2 pF) | `edges-catch-mom-inside` (9.9 % either way, exactly 10 %) |
+| behavioural line of a binding `<=` / `>=` row (leak_standby, rail_peak_v, powerup_peak_i, on_time_ss) | `edges-beh-rows-past` (500.5 nA on <= 500, 299.7 ns on >= 300, one corner each) | `edges-beh-rows-inside` (499.5 and 500 nA, 300.3 and 300 ns) |
+| behavioural line, missing figure | `edges-beh-missing` (one corner absent: the line and the match FAIL; the whole view absent: both UNMET) | `edges-beh-rows-inside` |
+| beh_match_* (rel_diff <= 10 %), one corner | `calc-rel-diff-edge-past` (10.01 %) | `calc-rel-diff-edge-inside` (9.99 %), `calc-rel-diff-edge-at` (10 %) |
+| beh_match_*, one corner of fifteen, the behavioural figure above or below | `edges-beh-match-one-past` (10.01 % at ss85, 5 % at the rest: FAIL naming ss85) | `edges-beh-match-one-inside` (9.99 % and 10 % at ss85) |
+| beh_match_*, drifted calibration | `beh-check-1`, `beh-check-2` (parameters fitted on another transistor view: FAIL with the reason), `calc-rel-diff-drift` | `beh-drift-1`, `beh-check-1` (the undrifted variant passes) |
+| beh_match_*, parameters of another corner | `xcorner-swap-fails` (ff85's model at ss85: leakage 113 % off) | `xcorner-own-passes` (ss85's own) |
 
 Tests named `edges-*` are in `tests/edges.test`, `report-*` in `tests/report.test`, `spec-*`
 in `tests/spec.test`, `faults-*` in `tests/faults.test`, `guardring-*` in
-`tests/guardring.test`, `calc-*` in `tests/calc.test`. Run them with
-`USRAIL_TESTS="edges report spec faults guardring calc" tclsh tests/all.tcl`.
+`tests/guardring.test`, `calc-*` in `tests/calc.test`, `beh-*` in `tests/beh.test`,
+`xcorner-*` in `tests/xcorner.test` (after the sign-off: it reads its extracted figures).
+Run the unit ones with
+`USRAIL_TESTS="edges report spec faults guardring calc beh" tclsh tests/all.tcl`.
 
 ## What "just" means for each gate
 
@@ -44,6 +52,10 @@ in `tests/spec.test`, `faults-*` in `tests/faults.test`, `guardring-*` in
   1 % of the limit.
 - Factor-2 rule: the limit at exactly 2x the brief (either way) loads; at 2.01x to 2.02x
   it is refused.
+- The behavioural view's lines: as the rows (0.1 % either side, and at the limit), judged
+  by the same `usrail::report::judge_cell`; its matches at 0.01 percentage point either side
+  of 10 % and at it, the behavioural figure 10.01 % above and below the extracted one at
+  one corner of fifteen (`tests/cases/spec/edges_beh.spec`, figures made in the test).
 
 ## Found on the way
 

@@ -112,7 +112,7 @@ test cal-run-problems {run_problem: each way a sweep goes wrong gives its reason
             run_notable cal_leak 0 run_clean cal_iv 0} {
         usrail::calibrate::run_problem [case calibrate $dir] $deck $code
     }
-} -result {{it did not reach its end} {Error: no such vector xdut.b} {tran simulation interrupted; stopped at its step bound of 20000 timepoints} {ngspice exit code 1} {no table cal_leak.txt} {it did not reach its end; no table cal_iv.txt}}
+} -result {{it did not reach its end} {Error: no such vector xdut.b} {tran simulation interrupted; stopped at its step bound of 20000 timepoints} {ngspice exit code 1} {no table cal_leak.txt} {it did not reach its end; no table cal_iv.txt; no table cal_iv_sub.txt}}
 
 # ---- the leakage fit ---------------------------------------------------------------------
 
@@ -326,7 +326,7 @@ test cal-pulldown-recover {fit_pulldown gives back the gate's pull-downs' curren
 # log-parameters {lk vtd al lv0 v1 ll lr ld}.
 proc cal_iv_solve {p vg vd} {
     set lo 0.0
-    set hi [expr {$vd / exp([lindex $p 6])}]
+    set hi [expr {$vd / exp([lindex $p 7])}]
     for {set n 0} {$n < 100} {incr n} {
         set mid [expr {0.5 * ($lo + $hi)}]
         if {[usrail::calibrate::iv_model {*}$p $vg $vd $mid] > $mid} { set lo $mid } else { set hi $mid }
@@ -335,10 +335,10 @@ proc cal_iv_solve {p vg vd} {
 }
 
 test cal-iv-recover {fit_iv on a cal_iv table (drain inner, gate outer), the wiring given, gives back the device's currents within 1 %, solved behind the wiring} -body {
-    # kd 0.5, vtd 0.7, alpha 1.2, vdsat0 0.1 (vfloor: 0.01 + e^lv0), vdsat1 0.6,
-    # lambda 0.1, rwire 0.3, dibl 0.02
+    # kd 0.5, vtd 0.7, alpha 1.2, wd 0.03 (wsoft: 0.01 + e^lw), vdsat0 0.1 (vfloor:
+    # 0.01 + e^lv0), vdsat1 0.6, lambda 0.1, rwire 0.3, dibl 0.02
     set rwire 0.3
-    set truth [list [expr {log(0.5)}] 0.7 1.2 [expr {log(0.09)}] 0.6 [expr {log(0.1)}] [expr {log($rwire)}] [expr {log(0.02)}]]
+    set truth [list [expr {log(0.5)}] 0.7 1.2 [expr {log(0.02)}] [expr {log(0.09)}] 0.6 [expr {log(0.1)}] [expr {log($rwire)}] [expr {log(0.02)}]]
     set rows {}
     set grid {}
     for {set g 0} {$g <= 8} {incr g} {
@@ -350,7 +350,7 @@ test cal-iv-recover {fit_iv on a cal_iv table (drain inner, gate outer), the wir
         }
     }
     set p [dict get [usrail::calibrate::fit_iv [dict create names {v-sweep i_port} rows $rows] {0.6 3.0 0.3} $rwire] params]
-    set fitted [list [expr {log([dict get $p kd])}] [dict get $p vtd] [dict get $p alpha] \
+    set fitted [list [expr {log([dict get $p kd])}] [dict get $p vtd] [dict get $p alpha] [expr {log([dict get $p wd] - 0.01)}] \
         [expr {log(max(1e-300, [dict get $p vdsat0] - 0.01))}] [dict get $p vdsat1] [expr {log([dict get $p lambda])}] \
         [expr {log($rwire)}] [expr {log([dict get $p dibl])}]]
     # the points the fit uses: the gate at or under the drain

@@ -95,18 +95,31 @@ proc usrail::calibrate::command {spec argv} {
 }
 
 # The fits of every planned corner (their sweeps done), the temperature pass, the files.
+# A corner whose fit fails writes no file and is named; the others are written, and the
+# command then fails listing every corner it could not fit.
 proc usrail::calibrate::fit_all {spec plan} {
     set fits {}
+    set failed {}
     foreach p $plan {
-        set f [fit_corner [dict get $p info] [dict get $p def] [dict get $p runs] [dict get $spec conditions]]
-        dict set fits [dict get $p cell] [dict get $p corner] $f
+        set cell [dict get $p cell]
+        set c [dict get $p corner]
+        if {[catch {fit_corner [dict get $p info] [dict get $p def] [dict get $p runs] [dict get $spec conditions]} f opts]} {
+            if {[lindex [dict get $opts -errorcode] 0] ne "USRAIL"} { return -options $opts $f }
+            lappend failed "$cell $c: [usrail::beh::plain $f]"
+            continue
+        }
+        dict set fits $cell $c $f
     }
     set fits [temperature_pass $spec $fits]
     foreach p $plan {
         set cell [dict get $p cell]
         set c [dict get $p corner]
+        if {![dict exists $fits $cell $c]} { continue }
         set path [write_params $spec [dict get $p info] $c [dict get $fits $cell $c]]
         usrail::say "  $cell $c: [summary [dict get $fits $cell $c]] -> [relative $path]"
+    }
+    if {[llength $failed]} {
+        usrail::fail "calibrate: [llength $failed] corner(s) not fitted, no file written for them: [join $failed { | }]"
     }
     return $fits
 }
@@ -135,7 +148,11 @@ proc usrail::calibrate::run_problem {dir deck code} {
     }
     if {![regexp -line "^usrail calibration done: $deck\\s*$" $out]} { lappend problems "it did not reach its end" }
     if {$code != 0} { lappend problems "ngspice exit code $code" }
-    if {$deck ne "cal_cap" && ![file exists [file join $dir $deck.txt]]} { lappend problems "no table $deck.txt" }
+    # the tables a sweep writes: its own name's, cal_iv two, cal_cap none (printed lines)
+    set tables [dict create cal_cap {} cal_iv {cal_iv cal_iv_sub}]
+    foreach table [expr {[dict exists $tables $deck] ? [dict get $tables $deck] : $deck}] {
+        if {![file exists [file join $dir $table.txt]]} { lappend problems "no table $table.txt" }
+    }
     return [join [lrange $problems 0 2] {; }]
 }
 
@@ -262,7 +279,8 @@ proc usrail::calibrate::fit_corner {info corner runs conditions} {
     dict set q leak [dict get $leak err]
     set rwire [wiring $info $corner [file join [dict get $runs cal_iv] wire]]
     dict set p rwire $rwire
-    set iv [fit_iv [read_table [file join [dict get $runs cal_iv] cal_iv.txt]] [dict get $conditions cal_iv_vg] $rwire]
+    set iv [fit_iv [read_table [file join [dict get $runs cal_iv] cal_iv.txt]] [dict get $conditions cal_iv_vg] $rwire \
+        [read_table [file join [dict get $runs cal_iv] cal_iv_sub.txt]] [dict get $conditions cal_ivs_vg]]
     set p [dict merge $p [dict get $iv params]]
     dict set q iv [dict get $iv err]
     set dr [fit_drive [read_table [file join [dict get $runs cal_drive] cal_drive.txt]] [dict get $conditions cal_drive_vdd] \
@@ -361,7 +379,7 @@ proc usrail::calibrate::wiring {info corner dir} {
 # The discharge device: rows of cal_iv are the drain sweep (inner) at each forced gate
 # voltage of vg_sweep (outer). The model's drain sits behind rwire (from the extraction):
 # the data's own current gives the inner drain voltage, so no implicit equation is solved.
-proc usrail::calibrate::fit_iv {table vg_sweep rwire} {
+proc usrail::calibrate::fit_iv {table vg_sweep rwire {sub {}} {sub_vg {}}} {
     lassign $vg_sweep g0 g1 gs
     set vds [column $table v-sweep]
     set is [column $table i_port]
@@ -379,16 +397,37 @@ proc usrail::calibrate::fit_iv {table vg_sweep rwire} {
             lappend pts [list $vg [lindex $vds $i] [lindex $is $i]]
         }
     }
+    # near threshold (sub: the drain the inner sweep, the gate the outer one, from 0): the
+    # channel's current above what the cell draws at VG = 0 (the leakage term's), judged
+    # in its logarithm from a floor of 1 pA
+    set near {}
+    if {[llength $sub]} {
+        set i0 {}
+        set rows [blocks $sub $sub_vg cal_iv_sub]
+        foreach b $rows {
+            lassign $b vg vd r
+            if {$vg == 0} { dict set i0 [format %.6g $vd] [lindex $r 1] }
+        }
+        foreach b $rows {
+            lassign $b vg vd r
+            set key [format %.6g $vd]
+            if {$vg == 0 || ![dict exists $i0 $key] || $vg > $vd + 1e-9} { continue }
+            set di [expr {[lindex $r 1] - [dict get $i0 $key]}]
+            if {$di > 0} { lappend near [list $vg $vd $di] }
+        }
+        if {[llength $near] < 8} { usrail::fail "calibrate: cal_iv_sub has [llength $near] points of channel current, under 8" }
+    }
     variable iv_pts $pts
+    variable iv_near $near
     variable iv_floor [expr {0.01 * [maxabs $is]}]
     set lr [expr {log($rwire)}]
-    set start {-1.2 0.5 1.3 -2.0 0.5 -3.0 -3.0}
-    set scale {0.5 0.1 0.2 0.5 0.2 0.5 0.5}
+    set start {-1.2 0.5 1.3 -3.5 -2.0 0.5 -3.0 -3.0}
+    set scale {0.5 0.1 0.2 0.3 0.5 0.2 0.5 0.5}
     set r [minimise "the discharge I-V" [list usrail::calibrate::iv_cost_r $lr] $start $scale]
-    lassign [dict get $r x] lk vtd al lv0 v1 ll ld
-    set params [dict create kd [expr {exp($lk)}] vtd $vtd alpha $al vdsat0 [vfloor $lv0] \
+    lassign [dict get $r x] lk vtd al lw lv0 v1 ll ld
+    set params [dict create kd [expr {exp($lk)}] vtd $vtd alpha $al wd [wsoft $lw] vdsat0 [vfloor $lv0] \
         vdsat1 [expr {abs($v1)}] lambda [expr {exp($ll)}] dibl [expr {exp($ld)}]]
-    return [dict create params $params err [expr {sqrt([dict get $r y] / [llength $pts])}]]
+    return [dict create params $params err [expr {sqrt([dict get $r y] / ([llength $pts] + [llength $near]))}]]
 }
 
 # A saturation voltage from its fitted log: 10 mV at the least, so no fit can make a
@@ -397,28 +436,38 @@ proc usrail::calibrate::vfloor {l} {
     return [expr {0.01 + exp($l)}]
 }
 
-proc usrail::calibrate::iv_model {lk vtd al lv0 v1 ll lr ld vg vd i} {
-    variable von
+# The discharge device's current at gate vg and port voltage vd, its own current i
+# giving the inner drain voltage behind the wiring (exp(lr) Ohm).
+proc usrail::calibrate::iv_model {lk vtd al lw lv0 v1 ll lr ld vg vd i} {
+    set w [wsoft $lw]
     set vdi [expr {$vd - $i * exp($lr)}]
-    set ov [sp [expr {$vg - $vtd + exp($ld) * $vdi}] $von]
-    set ov0 [sp [expr {-$vtd + exp($ld) * $vdi}] $von]
+    set ov [sp [expr {$vg - $vtd + exp($ld) * $vdi}] $w]
+    set ov0 [sp [expr {-$vtd + exp($ld) * $vdi}] $w]
     set vdsat [expr {[vfloor $lv0] + abs($v1) * $ov}]
     return [expr {exp($lk) * (pow($ov, $al) - pow($ov0, $al)) * tanh($vdi / $vdsat) * (1.0 + exp($ll) * $vdi)}]
 }
 
-proc usrail::calibrate::iv_cost_r {lr lk vtd al lv0 v1 ll ld} {
-    return [iv_cost $lk $vtd $al $lv0 $v1 $ll $lr $ld]
+proc usrail::calibrate::iv_cost_r {lr lk vtd al lw lv0 v1 ll ld} {
+    return [iv_cost $lk $vtd $al $lw $lv0 $v1 $ll $lr $ld]
 }
 
-proc usrail::calibrate::iv_cost {lk vtd al lv0 v1 ll lr ld} {
+# On: relative error with a floor of 1 % of the largest current; near threshold: the
+# error in the logarithm (a pA floor), each point counting as one.
+proc usrail::calibrate::iv_cost {lk vtd al lw lv0 v1 ll lr ld} {
     variable iv_pts
+    variable iv_near
     variable iv_floor
     if {$al < 0.5 || $al > 3.0} { return 1e30 }
     set s 0.0
     foreach p $iv_pts {
         lassign $p vg vd i
-        set m [iv_model $lk $vtd $al $lv0 $v1 $ll $lr $ld $vg $vd $i]
+        set m [iv_model $lk $vtd $al $lw $lv0 $v1 $ll $lr $ld $vg $vd $i]
         set s [expr {$s + (($m - $i) / (abs($i) + $iv_floor)) ** 2}]
+    }
+    foreach p $iv_near {
+        lassign $p vg vd i
+        set m [iv_model $lk $vtd $al $lw $lv0 $v1 $ll $lr $ld $vg $vd $i]
+        set s [expr {$s + log((max($m, 0.0) + 1e-12) / ($i + 1e-12)) ** 2}]
     }
     return $s
 }
@@ -767,7 +816,7 @@ proc usrail::calibrate::fit_step {table p conditions} {
     set vx_a [interp_at $ts $vx $t_a]
     set shift [expr {$vx_a - [dict get $p vtrip] * $vdd - [dict get $p vtrip0]}]
     set i_a [interp_at $ts $is $t_a]
-    dict set out rtrip [expr {$i_a > 0 ? max(0.0, $shift / ((1.0 - [dict get $p vtrip]) * $i_a)) : 0.0}]
+    dict set out rtrip [rtrip $p $vdd $shift $i_a]
     dict set err trip_shift $shift
     # the detector's R and C against the transistors' VX: time to reach vx_a from VX at
     # the step's end (recorded, not fitted)
@@ -781,6 +830,42 @@ proc usrail::calibrate::fit_step {table p conditions} {
         dict set err kp2_scale $s
     }
     return [dict create params $out err $err]
+}
+
+# rtrip from the step's shift and the port current then. Read only where the device
+# still conducted when inv1 let go (rtrip_imin: a clamp that barely fired, the MOS
+# detector cold, lets go with a few microamperes, and the quotient means nothing), and
+# bounded so that the model cannot hold itself on at a stiff VDD: with VG at the rail
+# and VX at VDD, the ground rise must stay under half of what would switch inv1 back,
+# (1 - vtrip) VDD - vtrip0 over (1 - vtrip) times the device's current there.
+namespace eval usrail::calibrate { variable rtrip_imin 0.01 }
+
+proc usrail::calibrate::rtrip {p vdd shift i_a} {
+    variable rtrip_imin
+    if {$i_a < $rtrip_imin || $shift <= 0} { return 0.0 }
+    set vt [dict get $p vtrip]
+    set r [expr {$shift / ((1.0 - $vt) * $i_a)}]
+    set i_on [iv_at $p $vdd $vdd]
+    set latch [expr {((1.0 - $vt) * $vdd - [dict get $p vtrip0]) / ((1.0 - $vt) * $i_on)}]
+    return [expr {min($r, 0.5 * $latch)}]
+}
+
+# The discharge device's current at gate vg and port voltage vd, behind rwire (solved by
+# bisection on the inner drain voltage: a fixed count of halvings).
+proc usrail::calibrate::iv_at {p vg vd} {
+    set lk [expr {log([dict get $p kd])}]
+    set lv0 [expr {log([dict get $p vdsat0] - 0.01)}]
+    set ll [expr {log([dict get $p lambda])}]
+    set lr [expr {log([dict get $p rwire])}]
+    set ld [expr {log([dict get $p dibl])}]
+    set lo 0.0
+    set hi [expr {$vd / [dict get $p rwire]}]
+    for {set n 0} {$n < 60} {incr n} {
+        set i [expr {($lo + $hi) / 2}]
+        set m [iv_model $lk [dict get $p vtd] [dict get $p alpha] [expr {log([dict get $p wd] - 0.01)}] $lv0 [dict get $p vdsat1] $ll $lr $ld $vg $vd $i]
+        if {$m > $i} { set lo $i } else { set hi $i }
+    }
+    return [expr {($lo + $hi) / 2}]
 }
 
 # First time after t_from that ys crosses level in the direction given; "" when never.
@@ -1030,7 +1115,7 @@ namespace eval usrail::calibrate {
         kn2 vtn2 an2 wn2 vsn2 vs1n2 kp2 vtp2 ap2 wp2 vsp2 vs1p2
         cbd cbs
         cg cg_low vcg wcg cgd rg
-        kd vtd alpha vdsat0 vdsat1 lambda dibl rwire
+        kd vtd alpha wd vdsat0 vdsat1 lambda dibl rwire
     }
 }
 

@@ -60,7 +60,7 @@ module rclamp_beh(VDD, VSS, VG);
     // inv1's ground rises with the discharge current (the VSS wiring the 480 fingers'
     // current shares with the chain): VX must climb that much higher to release it
     parameter real rtrip = 0.0 from [0:inf);         // V per A of discharge current
-    parameter real von = 0.03 from (0:inf);          // V, softness of the bleed's and XMD's threshold
+    parameter real von = 0.03 from (0:inf);          // V, softness of the bleed's threshold
     // XPF: VDD -> VG, gate VX (the fast path)
     parameter real kpf = 1e-2 from [0:inf);
     parameter real vtpf = 0.6;
@@ -114,6 +114,7 @@ module rclamp_beh(VDD, VSS, VG);
     parameter real rg = 1.0 from (0:inf);            // Ohm
     parameter real kd = 0.5 from [0:inf);            // A/V^alpha
     parameter real vtd = 0.5;                        // V, discharge threshold
+    parameter real wd = 0.03 from (0:inf);           // V, its subthreshold width
     parameter real alpha = 1.3 from (0:3];           // velocity-saturation exponent
     parameter real vdsat0 = 0.2 from (0:inf);        // V, drain saturation at threshold
     parameter real vdsat1 = 0.5 from [0:inf);        // drain saturation per V of overdrive
@@ -194,8 +195,8 @@ module rclamp_beh(VDD, VSS, VG);
 
         // the discharge device's current, behind the wiring; 0 at VG = 0, where its off
         // current belongs to the leakage term
-        ov = sp(vgi - vtd + dibl * vd, von);
-        ov0 = sp(-vtd + dibl * vd, von);
+        ov = sp(vgi - vtd + dibl * vd, wd);
+        ov0 = sp(-vtd + dibl * vd, wd);
         vdsat = vdsat0 + vdsat1 * ov;
         id = kd * (pow(ov, alpha) - pow(ov0, alpha)) * tanh(vd / vdsat) * (1.0 + lambda * vd);
 

@@ -95,11 +95,16 @@ sign-offs about 8.5 minutes of it, the twins of both files 1 minute).
   field, every variant (`decks`), tool outputs (`parsers`), the fault catchers on real
   Magic and netgen runs (`faults`), the ring check (`guardring`), the MOM's estimates by
   hand (`momcap`), cells, variants and the netlist's directives (`corner`), the command
-  line, the set-up, interrupts and unwritable folders (`cli`, `setup`, `runs`);
+  line, the set-up, interrupts and unwritable folders (`cli`, `setup`, `runs`); the
+  behavioural view's parameter files, drift and records (`beh`), the calibration's
+  reading and fitting on synthetic data (`calibrate`; `decks` holds its sweeps against
+  the spec, `edges` the behavioural lines at their edges);
 - the sign-off of the three variants (`signoff`), the comparison page generated from it,
   the stale cases run on scratch copies, then an independent twin of every figure of
   every variant (`xcheck`: a second bench or tool, formulated differently, at one corner;
   `xcheck_layout`: KLayout's own decks against Magic and netgen);
+- after the sign-off: `xcorner`, the behavioural view at ss85 with ff85's parameters must
+  fail the match that ss85's own pass (issue 11);
 - `mutate`: `tests/mutate` applies each break of `tests/cases/mutate/breaks.txt` (a `<=`
   made `<`, every corner at 27 C, `min` for `max`, the exit status ignored, ...) to a
   scratch copy and runs the test files the break names: each must fail there, and pass on
@@ -107,7 +112,7 @@ sign-offs about 8.5 minutes of it, the twins of both files 1 minute).
 
 ## usrail
 ```
-bin/usrail sim CELL [--view schematic|extracted] [--corners LIST] [--mc-runs N] [--jobs N]
+bin/usrail sim CELL [--view schematic|extracted|behavioural] [--corners LIST] [--mc-runs N] [--jobs N]
 bin/usrail layout CELL [--fault NAME]    a fault goes to build/CELL/faults/NAME/layout
 bin/usrail drc|lvs|guardring CELL [--fault NAME]
 bin/usrail pex CELL [--corners LIST]     one RC extraction per extraction style in use
@@ -118,6 +123,9 @@ bin/usrail sweep CELL PARAM V1,V2,... [--corners LIST] [--layout yes|no] [--jobs
 bin/usrail check [CELL] [--corners LIST]
 bin/usrail signoff CELL [--corners LIST] [--mc-runs N] [--jobs N]
 bin/usrail datasheet FOLDER [--out FILE] the detector variants of a folder compared
+bin/usrail calibrate FOLDER|CELL [--corners LIST] [--jobs N]
+                                         the behavioural view's parameters per cell and corner,
+                                         fitted from transistor sweeps of the extracted netlist
 ```
 A CELL is a cell, not a folder: `rclamp_mim`, `rclamp_mos`, `rclamp_mom`, `sram8t`.
 `--corners` takes corner names and corner-set names (`all`, `ss`, `ci`) from the spec,
@@ -261,6 +269,12 @@ leak_standby  extracted mm  <=500 nA  <=500 nA  -        -      ...  14.35  ... 
 - `status`: PASS, FAIL, UNMET (nothing measures it yet, or its figures are stale); stretch
   rows print in lower case and gate nothing (`measured` where they set no limit). A corner
   whose only figure is stale prints `stale`.
+- A `behavioural` line is judged like the transistor views (it has no mismatch line: the
+  model has none). Its parameter files carry the fingerprint of the transistor view they
+  were fitted on; when the netlist, the layout sources, the cell's parameters, the corner
+  or the model source have moved since `usrail calibrate`, the line and every `beh_match_*`
+  row that reads it FAIL (not UNMET) with one reason, "behavioural parameters of CORNERS
+  were fitted on another transistor view ...: rerun 'usrail calibrate rclamp'".
 - `UNMET (N):` lists every binding row that is not PASS, across all cells: the one list of
   what is still owed. Until `released yes` is set in the spec, it does not fail `check`;
   after that any binding miss makes `check` exit 1.
@@ -287,6 +301,10 @@ cells/<folder>/datasheet.spec  the folder's rows, every brief row of its cells
 cells/<folder>/netlist/  transistor netlist template (also the LVS schematic); `*@`
                          directives choose a variant's parts (lib/usrail/cell.tcl)
 cells/<folder>/layout/   Magic Tcl layout script (floorplan and drawing)
+cells/<folder>/veriloga/ the behavioural view: the Verilog-A model (<folder>.va), and
+                         params/CELL/CORNER.spice, its fitted parameters per cell and
+                         corner with the drop-in subcircuit (written by `usrail calibrate`)
+cells/<folder>/bench/calibrate/  the calibration's transistor sweeps (cal_*.spice)
 cells/<folder>/bench/    ngspice bench templates; "* usrail measures: NAME" lists what each
                          measures, @NAME@ are the spec's conditions, @cell@ the cell's name
 cells/<folder>/doc/      hand analysis, design notes, the generated comparison page

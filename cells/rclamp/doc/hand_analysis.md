@@ -446,6 +446,49 @@ voltage differs by the fast path's drive: XPF's gate is VX, and the MOS detector
 at 0 V, lets VX rise sooner, so XPF drives less; MOS about 0.1-0.15 V above the MIM cell at
 the cold corners.
 
+## The behavioural view (issue 11): what the model holds, and why the peak follows
+The model (`veriloga/rclamp.va`, module `rclamp_beh`) is the transistor netlist's blocks
+with the devices replaced by fitted laws, nothing lumped that the circuit keeps apart:
+
+| block | transistor view | model | fitted from |
+|---|---|---|---|
+| standby leakage | every off device between the rails | ileak e^((V - 1.2)/vdibl) (1 - e^(-V/vt)), e^(tcleak (T - tref)) | cal_leak (DC, 1.32 V down to 0); tcleak between the FET section's temperatures |
+| detector | XR into the MIM pair, the MOS gate or the MOM, with inv1's and XPF's gates on VX | rdet; C(VX) = cdet_low .. cdet, a sigmoid step at vcdet (flat for MIM and MOM) | cal_cap: R from VX held at 0, C from the AC current at VX, 0 to 1.2 V |
+| rail capacitance | junctions of 2400 um of drain, the grid | c0 + cj / (1 + V/pj)^mj | cal_ramp: what the model without it draws less than the transistors on 10 us and 3 us ramps to 3 V |
+| inv1 | XP1/XN1 | A = VDD while VX < vtrip VDD + vtrip0 + (1 - vtrip) rtrip I_d | cal_drive and cal_sub (VX forced, 0.5 to 1.5 V supplies); rtrip from the 10 ns step |
+| inv2, inv3, XPF, XNB | XN2, XP2, XCB, XP3, XN3, XPF, XNB | each k (ov^a - ov0^a) tanh(Vds / (vs + vs1 ov)), ov = w ln(1 + e^((Vgs - vt)/w)); B's C to VDD and VSS | cal_drive (on currents, inner nodes forced), cal_sub (near threshold), cal_cap (B), the step (XP2 under load) |
+| gate | 480 fingers' gates and their wiring | rg into cg(VG) and cgd to the drains | cal_cap (C-V at 1 MHz); rg from the stiff rail steps, the model run on them |
+| XMD | the discharge device | kd (ov^alpha - ov0^alpha) tanh(Vd / vdsat) (1 + lambda Vd), DIBL in ov, behind rwire | cal_iv (DC, gate forced, 0.1-3 V); rwire = the cell's wire figures on the corner's extraction |
+
+Three things the sweeps taught, each now in the model:
+- **The gate lags its driver.** On a stiff 1.8 V step the device's current at 0.44 ns is
+  66 mA with VG at 1.02 V read at the drivers, where the DC I-V gives about 140 mA: the
+  fingers' gates follow VG through the gate wiring. Lumped, rg = 31 Ohm into 4.1 pF at
+  tt27 (MIM). Without it the model's early peak came 4 % low at tt27 (2.149 against
+  2.240 V), the device turning on 0.1 ns early; with rg fitted on the rail steps, 0.06 %.
+- **inv1 lets go late under load.** At the 10 ns step A falls through VDD/2 with VX at
+  0.61 V, against 0.49 V in the DC transfer with VG held at 0: the 0.26 A the device
+  draws lifts the chain's ground through the shared VSS wiring. Put in as vtrip0 it made
+  the model trip early at low supplies and fire on slow ramps (183 uA at ff85 on the 1 us
+  ramp); as a rise per ampere of the device's current (rtrip, 0.35-1.6 Ohm over the
+  corners, read only where the device still conducts 10 mA, and held under half of what
+  would latch it at 1.2 V) it acts only while the clamp conducts.
+- **A power-up is a subthreshold race.** On the 1 us ramp VX lags 0.24 V and B lags the
+  rail until XP2 (vt near 0.9 V) catches up: XPF and XP3 then pass nA, XN3 holds VG near
+  0.2 V. Drivers fitted only on their on currents (relative error, floor 1 % of the top)
+  put XPF's threshold at 1.1 V and had no subthreshold at all; the fits are now in the
+  logarithm from pA to mA, with the width w free per device, over cal_sub's near-threshold
+  sweeps.
+
+What the model leaves out, on purpose or not:
+- No mismatch: the behavioural view has no Monte Carlo line.
+- The I-V is fitted to 3.0 V; impact ionisation's runaway above about 3.8 V is not in it.
+- The transistors' power-up current has a hump (about 2 uA at sf85, VDD 0.6 to 1.0 V on
+  the 1 us ramp) that the model does not reproduce: B, VG and VX follow the transistors'
+  within 0.1 V there, so it is not the chain's state; its charge moves with the ramp's
+  rate (0.8-0.9 V on the 10 us ramp, 1.0-1.1 V on the 3 us one), so it is not a
+  capacitance either. Not found; the power-up match is worst at the hot fast corners.
+
 ## Sign-off rows (DRC 0, LVS match, guard ring, faults caught, extracted rows met)
 Pass/fail rows with no analysis to revise: confirmed as written.
 

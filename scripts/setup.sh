@@ -2,9 +2,10 @@
 # usrail set-up. Checks each tool's version against the minimum the README names and
 # prints one line per tool (version found, path). Installs only what a package registry
 # serves: tcllib from Debian, and the klayout Python module into a virtual environment
-# (build/venv), never into the system Python. Magic, netgen and the sky130A kit come with
-# the machine image and no registry serves them: for each one missing it prints one line
-# (what, and where it is expected) and exits 1. Nothing is done where all is present.
+# (build/venv), never into the system Python. Magic, netgen, OpenVAF and the sky130A kit
+# come with the machine image and no registry serves them: for each one missing it prints
+# one line (what, and where it is expected) and exits 1. Nothing is done where all is
+# present.
 #
 # Environment: PATH, PDK_ROOT, PDK, PYTHON_EXE as for usrail; USRAIL_VENV, the venv folder
 # (default build/venv); USRAIL_SETUP_DRY=1 (or --dry-run) prints what it would install
@@ -133,6 +134,22 @@ elif p=$(command -v netgen-lvs); then
     fi
 else
     stop "setup: netgen $netgen_need+ not found on PATH: it $image; $noreg (Debian's netgen-lvs is 1.5.133)"
+fi
+
+# ---- OpenVAF: compiles the behavioural view's model, cells/rclamp/veriloga/rclamp.va
+# (lib/usrail/beh.tcl: openvaf --target_cpu generic). No minimum version is checked:
+# OpenVAF-reloaded prints no version number ("OpenVAF-reloaded unknown"), so the check is
+# that it runs and names itself. No registry serves the compiler (PyPI's openvaf-py is
+# Python bindings of its interpreter, not the compiler).
+if p=$(command -v openvaf); then
+    v=$(ask openvaf --version | tr -d '\r' | grep -m 1 '^OpenVAF')
+    if [ -z "$v" ]; then
+        stop "setup: openvaf at $p printed no line starting 'OpenVAF' (openvaf --version): not the OpenVAF compiler the behavioural view's model (cells/rclamp/veriloga) compiles with; it $image; $noreg"
+    else
+        say "openvaf ($v) at $p"
+    fi
+else
+    stop "setup: openvaf not found on PATH: the behavioural view's model (cells/rclamp/veriloga) compiles with it; it $image; $noreg"
 fi
 
 # ---- tclsh 8.6 with tcllib: the packages lib/usrail and tests require. Debian serves both.

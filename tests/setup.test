@@ -17,12 +17,13 @@ foreach f {combined/sky130.lib.spice combined/spinit magic/sky130A.magicrc netge
 }
 
 # build/test_tmp/setup/NAME/bin with the fakes {tool fake ...} over the good ones
-# (ngspice 45, magic 8.3.411, netgen 1.5.300, klayout 0.28.0); a fake "" leaves the tool out.
+# (ngspice 45, magic 8.3.411, netgen 1.5.300, klayout 0.28.0, openvaf as OpenVAF-reloaded
+# prints it); a fake "" leaves the tool out.
 proc setup_bin {name tools} {
     set bin [file join $::setup_tmp $name bin]
     file delete -force $bin
     file mkdir $bin
-    set all [dict merge {ngspice ngspice-45 magic magic-8.3.411 netgen netgen-1.5.300 klayout klayout-0.28.0} $tools]
+    set all [dict merge {ngspice ngspice-45 magic magic-8.3.411 netgen netgen-1.5.300 klayout klayout-0.28.0 openvaf openvaf-reloaded} $tools]
     dict for {tool fake} $all {
         if {$fake ne ""} { file copy [case setup $fake] [file join $bin $tool] }
     }
@@ -66,10 +67,10 @@ proc setup_fails {name tools {changes {}}} {
 }
 
 # ---- the good fakes pass, with one line per tool and nothing to install
-test setup-good {ngspice 45, magic 8.3.411, netgen 1.5.300: all pass, nothing to install} -body {
+test setup-good {ngspice 45, magic 8.3.411, netgen 1.5.300, an OpenVAF: all pass, nothing to install} -body {
     lassign [setup_run good {}] code out err
-    list $code $err [lrange [split $out \n] 0 3] [regexp {would run} $out] [lindex [split $out \n] end]
-} -result {0 {} {{setup: ngspice 45 at TMP/good/bin/ngspice (needs 45 or newer)} {setup: magic 8.3.411 at TMP/good/bin/magic (needs 8.3.411 or newer)} {setup: klayout 0.28.0 at TMP/good/bin/klayout (needs 0.28.0 or newer)} {setup: netgen 1.5.300 at TMP/good/bin/netgen (needs 1.5.300 or newer)}} 0 {setup: dry run: nothing installed}}
+    list $code $err [lrange [split $out \n] 0 4] [regexp {would run} $out] [lindex [split $out \n] end]
+} -result {0 {} {{setup: ngspice 45 at TMP/good/bin/ngspice (needs 45 or newer)} {setup: magic 8.3.411 at TMP/good/bin/magic (needs 8.3.411 or newer)} {setup: klayout 0.28.0 at TMP/good/bin/klayout (needs 0.28.0 or newer)} {setup: netgen 1.5.300 at TMP/good/bin/netgen (needs 1.5.300 or newer)} {setup: openvaf (OpenVAF-reloaded unknown) at TMP/good/bin/openvaf}} 0 {setup: dry run: nothing installed}}
 
 # ---- too old: one line, exit 1 (the twins just inside pass in setup-good)
 test setup-ngspice-old {ngspice 44.2 (Debian 13's) is refused} -body {
@@ -116,6 +117,14 @@ test setup-netgen-lvs-3 {a new enough netgen-lvs alone: only the name is wrong} 
 test setup-netgen-mesh {a netgen that is not the LVS tool (Debian's mesh generator)} -body {
     setup_fails netgenmesh {netgen netgen-mesh}
 } -result {1 {setup: netgen at TMP/netgenmesh/bin/netgen printed no 'Netgen 1.5.x' line (netgen -batch quit): not the LVS netgen (Debian's netgen is a mesh generator); netgen 1.5.300+ comes with the machine image (/usr/local/bin there); no package registry serves it}}
+
+test setup-openvaf-missing {no openvaf: no registry serves it} -body {
+    setup_fails noopenvaf {openvaf {}}
+} -result {1 {setup: openvaf not found on PATH: the behavioural view's model (cells/rclamp/veriloga) compiles with it; it comes with the machine image (/usr/local/bin there); no package registry serves it}}
+
+test setup-openvaf-other {an openvaf that does not name itself OpenVAF (no version number is checked: OpenVAF-reloaded prints none)} -body {
+    setup_fails openvafother {openvaf openvaf-other}
+} -result {1 {setup: openvaf at TMP/openvafother/bin/openvaf printed no line starting 'OpenVAF' (openvaf --version): not the OpenVAF compiler the behavioural view's model (cells/rclamp/veriloga) compiles with; it comes with the machine image (/usr/local/bin there); no package registry serves it}}
 
 test setup-several {one line per missing thing, all of them} -body {
     lassign [setup_fails several {ngspice ngspice-44.2 magic {}} {PDK nokit}] code err
@@ -201,5 +210,5 @@ test setup-python-order {usrail's Python: $PYTHON_EXE, then the venv, then pytho
 # ---- this machine: its own tools, from its own PATH and kit, pass as they are
 test setup-machine {the machine image's tools and kit pass, nothing to install} -body {
     lassign [setup_exec [list USRAIL_SETUP_DRY 1 USRAIL_VENV [file join $::setup_tmp machine venv]]] code out err
-    list $code $err [regexp {would run} $out] [regexp -all -line {^setup: (ngspice|magic|netgen|tclsh|klayout|kit) } $out]
-} -result {0 {} 0 7}
+    list $code $err [regexp {would run} $out] [regexp -all -line {^setup: (ngspice|magic|netgen|openvaf|tclsh|klayout|kit) } $out]
+} -result {0 {} 0 8}

@@ -245,10 +245,12 @@ proc usrail::calibrate::minimise {what cost start scale} {
         }
         set x [dict get $r x]
         # every parameter is a voltage, an exponent or a logarithm (of an A/V^a coefficient
-        # down to 1e-13: -30): one past 100 ran away
-        # (tcllib's tolerance is absolute: a cost sliding towards 0 reads as converged)
+        # down to 1e-13: -30): one past +100 ran away (tcllib's tolerance is absolute: a
+        # cost sliding towards 0 reads as converged). Far below 0 is no runaway: a
+        # logarithm there is a term the data do not need (a saturation voltage at its
+        # 10 mV floor, no output conductance), a flat direction of the cost
         foreach v $x {
-            if {abs($v) > 100} { usrail::fail "calibrate: the fit of $what ran away (a parameter at $v)" }
+            if {$v > 100} { usrail::fail "calibrate: the fit of $what ran away (a parameter at $v)" }
         }
         if {[dict get $r status] eq "ok"} { return [dict create x $x y [dict get $r y] starts [expr {$i + 1}]] }
     }

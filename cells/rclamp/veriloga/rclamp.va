@@ -17,13 +17,19 @@
 //   detector  XR (rdet) into the detector capacitor (cdet, and its C-V for the MOS gate:
 //             cdet_low at VX = 0, cdet above), its load included (inv1's and XPF's gates)
 //   rail C    the junctions and wiring between the rails: a graded-junction C-V
-//   inv1      A = VDD while VX is below vtrip * VDD (its switching point), else 0
+//   inv1      A = VDD while VX is below vtrip * VDD + vtrip0 (its switching point), else
+//             0; its ground rises by rtrip per ampere of the discharge current (the VSS
+//             wiring the chain shares with the 480 fingers)
 //   inv2      B falls through XN2 (strong) when A is high, rises through the weak XP2
-//             into XCB and B's wiring (the turn-off delay)
+//             into XCB and B's wiring (the turn-off delay); every driver of the chain is
+//             a fitted law, exponential below its threshold (a power-up is decided there)
 //   inv3, XPF VG is pulled up by XP3 (gate B) and by the fast path XPF (gate VX), pulled
 //             down by XN3 (gate B) and the bleed XNB (diode-connected)
-//   XMD       the discharge device: an alpha-power law in the gate overdrive, saturating
-//             in the drain voltage, behind the wiring resistance rwire
+//   gate      the fingers' gates behind rg from VG, where the drivers connect; cg(V) to
+//             VSS, cgd to the drains
+//   XMD       the discharge device: an alpha-power law in the gate overdrive (exponential
+//             below threshold, width wd; DIBL), saturating in the drain voltage, behind
+//             the wiring resistance rwire
 `include "disciplines.vams"
 `include "constants.vams"
 

@@ -4,10 +4,10 @@
 * rerun the calibration. `usrail check` fails the behavioural rows when the transistor
 * view this was fitted on has changed (the record below).
 * fit quality (rms relative error): leakage 0.32, discharge I-V 0.048, pf 0.12, p3 0.12, n2 0.03, p2 0.073, dn 0.037, detector C-V 0.0012, gate C-V 0.0036, rail C-V 0.19, current on the stiff rail steps 0.044, trip_shift 0.0734, rc_ratio 1.03, kp2_scale 0.812, gate at half of a 1.8 V step 0.398 ns, gate at half of a 2.7 V step 0.248 ns
-* tcleak from: sfm40
-* usrail calibration: cell rclamp_mim corner sf85 fitted_on 2bdc676bf63d2560-1399 model 2928403aaee14209-2e99
+* tcleak from: sf27
+* usrail calibration: cell rclamp_mim corner sf85 fitted_on 2bdc676bf63d2560-1399 model ce1e6e7f8738d299-306b
 .model rclamp_mim_sf85 rclamp_beh
-+ ileak=1.411e-08 vref=1.2 vdibl=1000 tref=85 tcleak=0.0682378
++ ileak=1.411e-08 vref=1.2 vdibl=1000 tref=85 tcleak=0.0584303
 + rdet=98221.4 cdet=2.59234e-12 cdet_low=2.70903e-12 vcdet=0.393267 wcdet=0.128728
 + crail0=1.35143e-12 crailj=6.11874e-13 pj=0.3 mj=0.7 vtrip=0.43604
 + vtrip0=-0.0615896 vsw=0.0411367 rtrip=0.497966 von=0.03 kpf=0.00718784

@@ -4,10 +4,10 @@
 * rerun the calibration. `usrail check` fails the behavioural rows when the transistor
 * view this was fitted on has changed (the record below).
 * fit quality (rms relative error): leakage 0.0041, discharge I-V 0.052, pf 0.11, p3 0.11, n2 0.038, p2 0.053, dn 0.089, detector C-V 0.0017, gate C-V 0.0088, rail C-V 0.075, current on the stiff rail steps 0.051, trip_shift 0.116, rc_ratio 1.02, kp2_scale 0.825, gate at half of a 1.8 V step 0.39 ns, gate at half of a 2.7 V step 0.25 ns
-* tcleak from: none: no other temperature of this FET section calibrated
-* usrail calibration: cell rclamp_mim corner tt27 fitted_on 070ff8b4eb9f2501-1399 model 2928403aaee14209-2e99
+* tcleak from: tt85
+* usrail calibration: cell rclamp_mim corner tt27 fitted_on 070ff8b4eb9f2501-1399 model ce1e6e7f8738d299-306b
 .model rclamp_mim_tt27 rclamp_beh
-+ ileak=1.91686e-10 vref=1.2 vdibl=1.66032 tref=27 tcleak=0
++ ileak=1.91686e-10 vref=1.2 vdibl=1.66032 tref=27 tcleak=0.0613165
 + rdet=99621.4 cdet=2.21774e-12 cdet_low=2.33505e-12 vcdet=0.350678 wcdet=0.102331
 + crail0=6.83649e-13 crailj=1.32241e-12 pj=0.3 mj=0.3 vtrip=0.444994
 + vtrip0=-0.0346382 vsw=0.030548 rtrip=0.80664 von=0.03 kpf=0.00921313

@@ -59,6 +59,7 @@ tunnelling: the MOS detector's leakage is estimated, not simulated (0.04-0.4 pA)
 | ngspice | 45: the spec's figures were measured with it | 45, `/usr/local/bin` | checks; Debian has only 44.2 |
 | Magic | 8.3.411: the kit's `sky130A.tech` requires it | 8.3.629, `/usr/local/bin` | checks; no registry has it |
 | netgen | 1.5.300: LVS is judged from its `report.json`, fixed as late as 1.5.255 (netgen issue #78); tried with 1.5.321 only | 1.5.321, `/usr/local/bin` | checks; Debian's `netgen-lvs` is 1.5.133, under another name |
+| OpenVAF | any OpenVAF-reloaded; it prints no version number: the check is that it runs and names itself. It compiles the behavioural view's model (`cells/rclamp/veriloga`) | OpenVAF-reloaded (`openvaf --version`: `OpenVAF-reloaded unknown`), `/usr/local/bin` | checks; no registry has it (PyPI's `openvaf-py` is its interpreter's Python bindings, not the compiler) |
 | tclsh + tcllib | 8.6; json, fileutil, math::statistics, tcltest | 8.6.16, tcllib 2.0 | installs `tcl`, `tcllib` from Debian if missing |
 | KLayout (the program) | 0.28: the kit's own KLayout DRC and LVS decks, run by the layout checks' twins | 0.30.8, `/usr/local/bin` | checks |
 | KLayout's Python module | any (0.30 here) | in `$PYTHON_EXE` (0.30.12) | checks `$PYTHON_EXE` (refused without it); unset, and `python3` without it: `pip install klayout` into `build/venv`, never the system Python (PEP 668) |
@@ -103,8 +104,12 @@ sign-offs about 8.5 minutes of it, the twins of both files 1 minute).
   the stale cases run on scratch copies, then an independent twin of every figure of
   every variant (`xcheck`: a second bench or tool, formulated differently, at one corner;
   `xcheck_layout`: KLayout's own decks against Magic and netgen);
-- after the sign-off: `xcorner`, the behavioural view at ss85 with ff85's parameters must
-  fail the match that ss85's own pass (issue 11);
+- after the sign-off, `xcorner` (issue 11): the behavioural view at ss85 with ff85's
+  parameters must fail the match that ss85's own pass; a planted netlist edit
+  (`tests/cases/beh/netlist_edit.sed`, XN3's length, on a scratch copy) must make the
+  behavioural lines and both matches FAIL with the drift reason while the unedited copy
+  passes; the behavioural ESD, power-up and on-time figures must move under 0.5 % when the
+  transient's maximum step halves;
 - `mutate`: `tests/mutate` applies each break of `tests/cases/mutate/breaks.txt` (a `<=`
   made `<`, every corner at 27 C, `min` for `max`, the exit status ignored, ...) to a
   scratch copy and runs the test files the break names: each must fail there, and pass on
@@ -196,6 +201,40 @@ and options are one-line errors too, and so is a spec that would mislead: a corn
 corner set or condition declared twice, an unknown key, a row whose cell has no folder, a
 bench that does not exist or does not make the row's measurement, a row condition the
 spec does not define.
+
+## The clamp's behavioural view, in your own ngspice deck
+The model is `cells/rclamp/veriloga/rclamp.va` (module `rclamp_beh`, one model for the
+three cells); each cell and corner has its parameters in
+`cells/rclamp/veriloga/params/CELL/CORNER.spice`, which defines the `.model` card and a
+subcircuit with the transistor view's name and ports, so it drops in where the
+transistor netlist was:
+
+```
+openvaf --target_cpu generic cells/rclamp/veriloga/rclamp.va -o rclamp.osdi
+```
+```
+* the SRAM domain's rail clamp, behavioural, at ss 85 C
+.include /path/to/usrail/cells/rclamp/veriloga/params/rclamp_mim/ss85.spice
+.temp 85
+Xclamp vdd_sram vss rclamp_mim
+...
+.control
+pre_osdi /path/to/rclamp.osdi
+tran ...
+.endc
+```
+(or a line `osdi /path/to/rclamp.osdi` in the run folder's `.spiceinit`, as usrail
+writes it). Load the file of the corner your deck simulates: the corner names are the
+spec's (`spec/usrail.spec`: ss85 is the kit's FET section ss, R/C set ll, 85 C; ffm40 is
+ff, hh, -40 C; ...), and set `.temp` to that corner's temperature: the dynamic parameters
+hold at that corner only, and the leakage moves with `.temp` by the file's `tcleak` (fitted
+between the FET section's calibrated temperatures). Ports VDD and VSS; the model has no
+mismatch, its I-V is fitted from 0 to 3.0 V (not the impact-ionisation runaway above
+3.8 V), and its figures against the extracted view are in `cells/rclamp/README.md`, "The
+behavioural view". `check` fails a parameter file fitted on a transistor view that has
+since changed: rerun `bin/usrail calibrate rclamp` (@@CALTIME@@).
+
+@@SPEEDUP@@
 
 ## Where the time goes
 `usrail signoff` ends with a profile (also `build/CELL/profile.txt`): per step the tool

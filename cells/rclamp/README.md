@@ -340,6 +340,34 @@ extraction, so they check how a figure is measured, not the physics under it; an
 offset as small as the 10 ns of the supply edge (0.5 % of the on-time) is inside the
 tolerance.
 
+## The behavioural view (`veriloga/`, `bench/calibrate/`, issue 11)
+One Verilog-A model for the three cells, `veriloga/rclamp.va` (module `rclamp_beh`),
+compiled by OpenVAF (`--target_cpu generic`) into `build/CELL/veriloga/` and loaded by
+ngspice; its parameters per cell and corner are committed netlists,
+`veriloga/params/CELL/CORNER.spice`: the `.model` card and the drop-in subcircuit
+`CELL VDD VSS` (the discharge gate VG inside, where the benches read it). The blocks and
+what fits each are in `doc/hand_analysis.md`, "The behavioural view".
+
+`usrail calibrate rclamp` runs eight transistor sweeps of the extracted netlist at each
+corner (`bench/calibrate/`, ranges from the spec's `cal_*` conditions), fits, and writes
+the files: DC leakage from 1.32 V down to 0; the discharge I-V with its gate forced (on,
+and near threshold); the chain's drivers with inner nodes forced (on, and near threshold
+as a slow power-up sees them); small-signal capacitance of VG, B and VX and the
+detector's R; slow ramps to 3 V; the 10 ns step (inv1 and B under load); the rail stepped
+by a stiff source (the gate's lag). The ESD pulse and the 1 us power-up benches are not
+among them: they are the check. Each file records the fingerprint of the transistor view
+it was fitted on (schematic, layout sources, parameters, corner and its model text,
+Magic's version: never the extraction's bytes, which Magic does not repeat) and of the
+model source; `check` fails the behavioural lines and the match rows of a corner whose
+record no longer holds.
+
+The check runs the same bench templates on the model (`usrail sim CELL --view
+behavioural`; a step of `signoff`), and compares corner by corner: beh_match_leak and
+beh_match_vpeak (binding, <= 10 %), beh_match_powerup and beh_match_ontime (stretch,
+target 10 %).
+
+@@BEHTABLE@@
+
 ## Corners, extraction, mismatch (`spec/usrail.spec`)
 15 corners: tt, ff, ss, sf, fs at -40, 27 and 85 C. Each pairs the FET section with an
 R/C set and a Magic extraction style (the spec gives the reason per pair): ss and fs with

@@ -12,7 +12,7 @@ one design, each a cell of its own):
 
 | folder | cells | what | state |
 |---|---|---|---|
-| `cells/rclamp` | `rclamp_mim`, `rclamp_mos`, `rclamp_mom` | RC-triggered rail clamp: 100 kOhm xhigh_po + a 2 pF detector built three ways (two cap_mim_m3_1; an nfet_01v8 gate; a drawn MOM finger cap on metal1-metal2), three-inverter chain plus a one-stage fast path (pfet VX -> VG) and a gate bleed (diode-connected nfet VG -> VSS: lets go of a powered rail), nfet_01v8 discharge device (W = 2400 um, L = 0.25) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, each variant signed off: every binding row met in both views at 15 corners and under 40-run mismatch, DRC 0, LVS match, ring pass, every fault caught; the three compared in `cells/rclamp/doc/datasheet.md` (generated); see `cells/rclamp/README.md` and `doc/hand_analysis.md` (milestones 1 and 2) |
+| `cells/rclamp` | `rclamp_mim`, `rclamp_mos`, `rclamp_mom` | RC-triggered rail clamp: 100 kOhm xhigh_po + a 2 pF detector built three ways (two cap_mim_m3_1; an nfet_01v8 gate; a drawn MOM finger cap on metal1-metal2), three-inverter chain plus a one-stage fast path (pfet VX -> VG) and a gate bleed (diode-connected nfet VG -> VSS: lets go of a powered rail), nfet_01v8 discharge device (W = 2400 um, L = 0.25) in a p-tap guard ring, 1 A power grid on metal1-metal5 | full size, each variant signed off: every binding row met in both transistor views at 15 corners and under 40-run mismatch, DRC 0, LVS match, ring pass, every fault caught; the three compared in `cells/rclamp/doc/datasheet.md` (generated); a behavioural view (Verilog-A, `cells/rclamp/veriloga/`) calibrated per cell and corner, within 10 % of the extracted view on leakage and peak rail voltage at every corner but two of the MOS cell (11.3 % at ffm40 and sfm40: UNMET); see `cells/rclamp/README.md` and `doc/hand_analysis.md` (milestones 1 and 2, issue 11) |
 | `cells/sram8t` | `sram8t` | 8x8 8T SRAM | specification rows only (UNMET) |
 
 ### The detector three ways (issue 10), full sign-off, 15 corners, both views
@@ -232,9 +232,13 @@ between the FET section's calibrated temperatures). Ports VDD and VSS; the model
 mismatch, its I-V is fitted from 0 to 3.0 V (not the impact-ionisation runaway above
 3.8 V), and its figures against the extracted view are in `cells/rclamp/README.md`, "The
 behavioural view". `check` fails a parameter file fitted on a transistor view that has
-since changed: rerun `bin/usrail calibrate rclamp` (@@CALTIME@@).
+since changed: rerun `bin/usrail calibrate rclamp` (80 min on 8 cores for the three cells at 15
+corners: 360 transistor sweeps of the extracted netlists, then the fits).
 
-@@SPEEDUP@@
+Speed-up on the ESD bench, one run of each view at tt27 (MIM cell, the sign-off's run
+folders, idle 8-core machine): extracted netlist 21.2 s of CPU, behavioural 0.17 s: 124
+times faster (the behavioural run's time is mostly ngspice loading the kit's model text,
+which every bench's set-up includes).
 
 ## Where the time goes
 `usrail signoff` ends with a profile (also `build/CELL/profile.txt`): per step the tool

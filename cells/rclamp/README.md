@@ -366,7 +366,43 @@ behavioural`; a step of `signoff`), and compares corner by corner: beh_match_lea
 beh_match_vpeak (binding, <= 10 %), beh_match_powerup and beh_match_ontime (stretch,
 target 10 %).
 
-@@BEHTABLE@@
+Worst corner of 15 per cell, from `make signoff` on commit 008f6be (the parameter files
+of that commit, fitted by `bin/usrail calibrate rclamp --jobs 8`: its sweeps ran for
+80 min on 8 cores; 4 of the 45 fits failed on a runaway guard that was too strict and
+were refitted from the same sweeps by the same code once it was mended, see the
+closing note of issue 11), the behavioural view against the extracted view, |beh - ext|
+/ |ext|:
+
+| cell | beh_match_leak (<= 10 %) | beh_match_vpeak (<= 10 %) | beh_match_powerup (target 10 %) | beh_match_ontime (target 10 %) |
+|---|---|---|---|---|
+| rclamp_mim | 4.45 % @ffm40, PASS | 7.96 % @sfm40, PASS | 23.82 % @ff85, fail | 8.91 % @ss27, pass |
+| rclamp_mos | 8.47 % @fsm40, PASS | 11.34 % @ffm40, FAIL | 13.91 % @ff85, fail | 9.52 % @ss27, pass |
+| rclamp_mom | 5.15 % @fsm40, PASS | 5.68 % @sfm40, PASS | 29.32 % @ff85, fail | 6.93 % @ss85, pass |
+
+- **Binding**: leakage within 8.5 % everywhere (0.2 % or less above 0 C: the leakage is
+  fitted at 1.2 V itself; at -40 C the pA figures differ by a few per cent between the
+  DC sweep and the bench's operating point). Peak rail voltage within 8 % for the MIM and
+  MOM cells, and within 10 % for the MOS cell at 13 of 15 corners; at ffm40 and sfm40 it
+  misses, 11.34 and 11.31 % (model 2.218 and 2.272 V against 2.502 and 2.562 V): UNMET.
+  The model is low at every cold corner (the 3 % aim is met at 8 corners of 15 for the
+  MIM and MOM cells, at 3 for the MOS). Cause found: VX's coupling to VDD (XPF's gate over its inverted channel, inv1's
+  pfet) is not in the model, which holds all of VX's capacitance to VSS; in an event the
+  rail lifts VX through it and takes drive from XPF, most where the detector is small at
+  0 V (the MOS gate, 1.06 pF). Measured: 0.172 pF (cal_cap, VDD driven with VX held at 0,
+  MOS ffm40); the model with 0.2 pF moved there by hand reads 2.334 V (6.7 %). The
+  change (a capacitor VDD-VX in the model, its sweep in cal_cap) needs the 80 min
+  calibration again and was not made here.
+- **Stretch**: on-time within 9.6 % at the three ss corners of every cell; power-up peak
+  within 10 % at 13-14 corners of 15, missed at ff85 (13.9-29.3 %, the model high) and,
+  for the MOM, fs85 (10.35 %). The 1 us ramp lifts VG to about 0.2 V by coupling, where
+  the 2400 um device conducts microamperes at 85 C: the power-up current is that
+  subthreshold current as much as capacitance, and the model's near-threshold fit of
+  XMD (cal_iv's second sweep) is what decides it.
+- A transient figure of the behavioural view moves under 0.13 % when its maximum step
+  halves (ESD at ssm40, power-up at sf85, on-time at ss85; `tests/xcorner.test`).
+- Speed: the ESD bench at tt27 on the MIM cell, one run each, idle machine: the extracted
+  netlist 21.2 s of CPU, the model 0.17 s (the kit's model text that every bench loads
+  included): 124 times faster.
 
 ## Corners, extraction, mismatch (`spec/usrail.spec`)
 15 corners: tt, ff, ss, sf, fs at -40, 27 and 85 C. Each pairs the FET section with an

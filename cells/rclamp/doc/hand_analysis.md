@@ -458,36 +458,46 @@ with the devices replaced by fitted laws, nothing lumped that the circuit keeps 
 | inv1 | XP1/XN1 | A = VDD while VX < vtrip VDD + vtrip0 + (1 - vtrip) rtrip I_d | cal_drive and cal_sub (VX forced, 0.5 to 1.5 V supplies); rtrip from the 10 ns step |
 | inv2, inv3, XPF, XNB | XN2, XP2, XCB, XP3, XN3, XPF, XNB | each k (ov^a - ov0^a) tanh(Vds / (vs + vs1 ov)), ov = w ln(1 + e^((Vgs - vt)/w)); B's C to VDD and VSS | cal_drive (on currents, inner nodes forced), cal_sub (near threshold), cal_cap (B), the step (XP2 under load) |
 | gate | 480 fingers' gates and their wiring | rg into cg(VG) and cgd to the drains | cal_cap (C-V at 1 MHz); rg from the stiff rail steps, the model run on them |
-| XMD | the discharge device | kd (ov^alpha - ov0^alpha) tanh(Vd / vdsat) (1 + lambda Vd), DIBL in ov, behind rwire | cal_iv (DC, gate forced, 0.1-3 V); rwire = the cell's wire figures on the corner's extraction |
+| XMD | the discharge device | kd (ov^alpha - ov0^alpha) tanh(Vd / vdsat) (1 + lambda Vd), DIBL in ov, behind rwire | cal_iv (DC, gate forced: on, 0.6-3 V, and near threshold, 0-0.6 V); rwire = the cell's wire figures on the corner's extraction |
 
-Three things the sweeps taught, each now in the model:
-- **The gate lags its driver.** On a stiff 1.8 V step the device's current at 0.44 ns is
-  66 mA with VG at 1.02 V read at the drivers, where the DC I-V gives about 140 mA: the
-  fingers' gates follow VG through the gate wiring. Lumped, rg = 31 Ohm into 4.1 pF at
-  tt27 (MIM). Without it the model's early peak came 4 % low at tt27 (2.149 against
-  2.240 V), the device turning on 0.1 ns early; with rg fitted on the rail steps, 0.06 %.
-- **inv1 lets go late under load.** At the 10 ns step A falls through VDD/2 with VX at
-  0.61 V, against 0.49 V in the DC transfer with VG held at 0: the 0.26 A the device
-  draws lifts the chain's ground through the shared VSS wiring. Put in as vtrip0 it made
-  the model trip early at low supplies and fire on slow ramps (183 uA at ff85 on the 1 us
-  ramp); as a rise per ampere of the device's current (rtrip, 0.35-1.6 Ohm over the
-  corners, read only where the device still conducts 10 mA, and held under half of what
-  would latch it at 1.2 V) it acts only while the clamp conducts.
+Figures below: the transistors' from the calibration sweeps (`bin/usrail calibrate
+rclamp`, reproducible per corner with `--corners`), the model's from the parameter files
+of commit 008f6be and its `make signoff`. What the sweeps taught, each now in the model:
+- **The gate lags its driver.** On cal_rail's stiff 1.8 V step (MIM, tt27) the device
+  passes 66 mA at 0.44 ns with VG at 1.02 V read at the drivers, where its DC I-V gives
+  about 140 mA: the fingers' gates follow VG through the gate wiring. Lumped, rg = 31-65
+  Ohm over the 45 fits into cg = 4.1 pF (32.5 Ohm at tt27, MIM). Without it the model's
+  early peak came 4 % low at tt27 (a development state of the model, its other fits as
+  now); with rg fitted on the rail steps the files give 1.4 % there.
+- **inv1 lets go late under load.** At the 10 ns step (MIM, tt27) A falls through VDD/2
+  with VX at 0.61 V, against about 0.5 V in the DC transfer with VG held at 0: the 0.26 A
+  the device draws lifts the chain's ground through the shared VSS wiring. Put in as a
+  shift of the switching point it made the model trip early at low supplies and fire on
+  slow ramps (a development state); as a rise per ampere of the device's current (rtrip,
+  0.29-1.6 Ohm over the fits; 0 where the clamp barely conducts when inv1 lets go, read
+  only above 10 mA, and held under half of what would latch the model at 1.2 V) it acts
+  only while the clamp conducts.
 - **A power-up is a subthreshold race.** On the 1 us ramp VX lags 0.24 V and B lags the
-  rail until XP2 (vt near 0.9 V) catches up: XPF and XP3 then pass nA, XN3 holds VG near
-  0.2 V. Drivers fitted only on their on currents (relative error, floor 1 % of the top)
-  put XPF's threshold at 1.1 V and had no subthreshold at all; the fits are now in the
-  logarithm from pA to mA, with the width w free per device, over cal_sub's near-threshold
-  sweeps.
+  rail until XP2 (threshold near 0.9 V) catches up; VG rises to about 0.2 V by coupling.
+  There the 2400 um device conducts: 1.0 uA at VG = 0.2 V, 2.9 uA at 0.25 V (VDD 1.0 V,
+  sf85, extracted, VG forced), the hump of 2 uA the transistors draw at sf85 between 0.6
+  and 1.0 V of the ramp. The chain's drivers and the discharge device are fitted in the
+  logarithm from pA to mA near threshold (cal_sub, cal_iv's second sweep), their
+  subthreshold widths free; fitted only on their on currents they had no subthreshold at
+  all, and the power-up match at sf85 was 15.6 % low (a development state; now 8.4 % high).
 
 What the model leaves out, on purpose or not:
 - No mismatch: the behavioural view has no Monte Carlo line.
 - The I-V is fitted to 3.0 V; impact ionisation's runaway above about 3.8 V is not in it.
-- The transistors' power-up current has a hump (about 2 uA at sf85, VDD 0.6 to 1.0 V on
-  the 1 us ramp) that the model does not reproduce: B, VG and VX follow the transistors'
-  within 0.1 V there, so it is not the chain's state; its charge moves with the ramp's
-  rate (0.8-0.9 V on the 10 us ramp, 1.0-1.1 V on the 3 us one), so it is not a
-  capacitance either. Not found; the power-up match is worst at the hot fast corners.
+- **VX's coupling to VDD** (XPF's gate over its inverted channel, inv1's pfet): the model
+  holds all of VX's capacitance to VSS. In an event the rail lifts VX through that
+  coupling and takes drive from XPF, most where the detector is small at 0 V (the MOS
+  gate): the model's peak is low at every cold corner, and the MOS cell misses the 10 %
+  of beh_match_vpeak at ffm40 and sfm40 (11.3 %). Measured 0.172 pF (VDD driven, VX held
+  at 0, MOS ffm40); 0.2 pF added by hand to that corner's model takes its peak from 2.218
+  to 2.334 V against the transistors' 2.502 V (6.7 %). Not yet in the model: it needs
+  the calibration run again (80 min).
+- The power-up at ff85 (13.9-29.3 % high, all three cells): not analysed.
 
 ## Sign-off rows (DRC 0, LVS match, guard ring, faults caught, extracted rows met)
 Pass/fail rows with no analysis to revise: confirmed as written.

@@ -75,7 +75,7 @@ else `python3`.
 ## The two commands
 ```
 make signoff      # the three clamp variants signed off at every corner, then the
-                  # comparison page and the check (1,322 s on 8 cores, a fresh clone)
+                  # comparison page and the check (1,672 s on 8 cores, commit 008f6be)
 make test         # the tests, the variants' sign-off among them; last line "N passed, N failed"
 ```
 `make signoff` runs `bin/usrail signoff CELL` for rclamp_mim, rclamp_mos and rclamp_mom,
@@ -84,8 +84,11 @@ then `bin/usrail datasheet rclamp` (writes `cells/rclamp/doc/datasheet.md`) and
 set (`cornerset ci`: each row's worst corner and every extraction style but lrlc) with 8
 mismatch runs; `USRAIL_SIGNOFF=full make test` runs them at every corner. CI (`bash
 .ci/run`) runs `make test`, then prints `bin/usrail check --corners ci` (the corners that
-ran): the tables and the UNMET list; 671 s on 8 cores on a fresh clone (the three short
-sign-offs about 8.5 minutes of it, the twins of both files 1 minute).
+ran): the tables and the UNMET list; 832 s on 8 cores on a fresh clone of commit
+4586323 with an empty HOME (624 tests; the issue-10 figure was 671 s: issue 11 added the
+behavioural view's runs, its tests and twins). `make signoff` does not recalibrate the
+behavioural view: its parameter files are committed, and `check` fails them, with the
+reason, when the transistor view has moved since (`bin/usrail calibrate rclamp`, 80 min).
 
 ## The tests
 `tests/all.tcl` runs every `tests/*.test` (`USRAIL_TESTS="spec report"` picks some):
@@ -261,8 +264,10 @@ sim extracted  185   313          2624.4  339.2   7.74
 faults         41    18           78.8    37.6    2.09
 total          437   661          2949.0  437.7   6.74
 ```
-The three full sign-offs one after the other, 8 jobs each (`make signoff`): 8,970 s of
-CPU, 1,318 s of wall (414, 466 and 438 s).
+The three full sign-offs one after the other, 8 jobs each (`make signoff`, issue 10):
+8,970 s of CPU, 1,318 s of wall (414, 466 and 438 s); on commit 008f6be (issue 11, the
+behavioural step added: 48-49 runs, 13 s of CPU, 2 s of wall per cell) 11,340 s of CPU
+and 1,672 s of wall (550, 573 and 542 s).
 The extracted view's transients are the sign-off: 89 % of its CPU (the margin rows of
 issue 9 doubled the runs: 185 per view). A model load costs
 0.2 s on the schematic (the kit's section text is included directly, see above) and
